@@ -1,0 +1,21 @@
+* ---------------------------------------------------------------------------
+* fixture.sp: reference, IP and quad load for every bench
+* ---------------------------------------------------------------------------
+* The deck drives vcc, the RF source at rfin, and the LO at lo_p and lo_n.
+
+.include ../cells/enakora.spice
+.include ../cells/mixer_quad.spice
+
+* reference: 100 uA from 100 kohm || 1 pF, an ammeter at the pin
+iref_source 0 reference {iref}
+rref_source reference 0 100k
+cref_source reference 0 1p
+vref_pin reference iref 0
+
+* the IP
+xdut rfin outp outn iref vcc 0 enakora
+
+* load: the quad, its LO through 50 ohm
+xquad outp outn lop lon ifp ifn 0 mixer_quad
+rlo_p lo_p lop 50
+rlo_n lo_n lon 50

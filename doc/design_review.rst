@@ -1,0 +1,100 @@
+Enakora design review
+=====================
+
+The plan was read against the specification before any circuit existed, by
+reviewers who had no part in it, each working concrete cases through it. The table
+holds each fault that was shown with a failing case, with its severity, the fix, and
+the test or run that covers it. R1 to R9 come from the first reading; S1 and S2 from
+a second one, taken along with the first circuit.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 6 34 8 30 22
+
+   * - Case
+     - Failing case
+     - Severity
+     - Fix
+     - Test or run
+   * - R1
+     - With the quad's channel at vlo/2, an on switch sees vlo/2 (0.54 V at
+       slow_cold) against a threshold near 0.5 V, and at the LO crossings all four
+       switches are off.
+     - High
+     - Channel held at 0 V by the IF loads, gates at 0 or vlo; the function and
+       two-tone benches also run a switching LO.
+     - power (vgs_on_v, ron_ohm), function, twotone
+   * - R2
+     - The Vce allowance counted the collector swing only; the emitter's antiphase
+       swing takes Q3 to 1.52 to 1.6 V at fast_cold, and the envelope peaks 1 ns in.
+     - High
+     - Budget each device as DC plus collector and emitter swing; Q3/Q4 at most
+       1.05 V DC and Q2 at most 1.2 V; a 2.5 ns run with both LO states.
+     - twotone (vce_two_tone, each device's peak)
+   * - R3
+     - A rhigh base feed with no matching drop on the reference side moves Q1 from
+       about 3.3 mA (slow) to 8 mA (fast_cold).
+     - High
+     - rppd Rfeed, with an rppd ballast N x Rfeed of the same width on Qref, fed
+       from the same node.
+     - power (q1_current row); planted fault ballast_mismatch
+   * - R4
+     - Q3's base tied to the decoupled vbb shorts the LNA output; fed alone, Q3
+       takes 10 mV less than Q4, which splits the pair 5 to 8%.
+     - Medium
+     - Equal rppd feeds of at least 2 kohm from vbb to both bases, Q4's ahead of
+       its cap_cmim.
+     - power (q3_q4_split_pct), ac (imbalance_db)
+   * - R5
+     - Only about 91 uA of the reference reaches the pin through its 100 kohm source
+       resistance, so every current runs 9% low.
+     - Medium
+     - Mirror ratios set for the delivered current.
+     - power (iref_delivered_ua)
+   * - R6
+     - A device spanning vcas or vbb to ground sees 1.58 to 1.72 V, and the Vce rule
+       named only the signal devices.
+     - High
+     - Every bias npn13G2 at most 1.25 V DC, none spanning vcas or vbb to ground.
+     - power (vce_operating over every npn13G2, npn_count), tests/test_devices.py
+   * - R7
+     - k and mu stay finite with a right-half-plane pole, the differential two-port
+       hides the common mode, and no return has inductance.
+     - High
+     - 15 pH from the core's ground to ground; common-mode k and mu; a kick
+       transient with the quad attached; bias-loop margins.
+     - stability (stability_k, stability_mu, stability_kick), bias_block
+       (bias_loop_base_margin, bias_loop_cascode_margin)
+   * - R8
+     - A balun holding +5 dBm IIP3 with resistive degeneration adds 0.8 to 1 dB
+       behind 12 dB of LNA gain.
+     - Medium
+     - 15 dB of LNA gain into Q3's base; coil degeneration and Nx=8 in the balun.
+     - noise (each block's share)
+   * - R9
+     - A fixed Q1 Vce of 0.8 V gives Q2 1.27 V at 2.1 V and leaves 0.15 V of
+       generator headroom at slow_cold.
+     - Medium
+     - vcas follows both supply and Vbe; Q1's base-collector at most 0.2 V forward
+       at slow_cold; Q2 at most 1.2 V at the fast corners.
+     - power (vbc_q1_v, vce_q2_v)
+   * - S1
+     - With coil degeneration, the balun's third-order current is turned about 73
+       degrees from the linear one; a fit of single-tone compression sees only
+       cos 73 = 0.3 of it and puts IIP3 about 5 dB high, so a balun-limited
+       circuit at -21 dBm reads -16 dBm and passes the -18 dBm row.
+     - High
+     - The model's third-order coefficient is fitted complex, from amplitude and
+       phase of the 30 GHz compression run, and its IM3 follows the full
+       magnitude.
+     - tests/test_tones.py (complex fit, and the 5.3 dB error of a magnitude-only
+       fit); the model is not built yet
+   * - S2
+     - The one configuration is of kind models, so after the core is drawn every
+       extracted row would still be judged on the schematic; 15 fF at the balun's
+       tail or a failed LVS would leave every row green.
+     - High
+     - A second configuration of kind analog with fe_core as its drawn block, every
+       extracted-transistor row at every corner, bias blocks and coils as
+       schematics around it.
+     - not built yet (it comes with the drawn core)

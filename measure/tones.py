@@ -1,0 +1,78 @@
+# ---------------------------------------------------------------------------
+# tones.py: tone phasors, powers and third-order intercepts
+# ---------------------------------------------------------------------------
+import numpy as np
+
+from . import MeasureError
+from .data import finite
+
+
+def phasor(time, wave, freq, start, stop, points_per_period=64):
+    """Complex amplitude of FREQ in WAVE over [start, stop], a whole number of its periods.
+
+    The waveform is resampled onto a uniform grid first, since ngspice's
+    time steps are uneven. The result is A where wave ~ Re(A exp(j 2 pi f t)).
+    """
+    time, wave = finite(time, "time"), finite(wave, "waveform")
+    if time.shape != wave.shape or time.ndim != 1:
+        raise MeasureError("time and waveform differ in shape")
+    if np.any(np.diff(time) <= 0):
+        raise MeasureError("time does not rise")
+    if start < time[0] - 1e-15 or stop > time[-1] + 1e-15 or stop <= start:
+        raise MeasureError(f"window {start:g} to {stop:g} s is outside the run ({time[0]:g} to {time[-1]:g} s)")
+    periods = (stop - start) * freq
+    if abs(periods - round(periods)) > 1e-6 * max(1.0, periods) or round(periods) < 1:
+        raise MeasureError(f"window holds {periods:.6g} periods of {freq:g} Hz, not a whole number")
+    count = int(round(periods)) * points_per_period
+    grid = start + (stop - start) * np.arange(count) / count
+    samples = np.interp(grid, time, wave)
+    return 2 * np.mean(samples * np.exp(-2j * np.pi * freq * grid))
+
+
+def dbm(amplitude, resistance=50.0):
+    """Power of a sine of peak AMPLITUDE in RESISTANCE, in dBm."""
+    power = np.abs(finite(amplitude, "amplitude")) ** 2 / (2 * resistance)
+    if np.any(power <= 0):
+        raise MeasureError("amplitude: zero power has no level in dBm")
+    return 10 * np.log10(power / 1e-3)
+
+
+def iip3_dbm(input_dbm, fundamental_dbm, im3_dbm):
+    """Input intercept from one two-tone point: Pin + (Pfund - Pim3) / 2, all per tone."""
+    return input_dbm + (fundamental_dbm - im3_dbm) / 2
+
+
+def two_tone_iip3_dbm(time, wave, f1, f2, input_dbm, start, stop):
+    """IIP3 from a two-tone waveform, the lower and upper products taken apart; the lower of the two is returned."""
+    beat = abs(f2 - f1)
+    if beat <= 0:
+        raise MeasureError("two tones need two frequencies")
+    parts = {f: abs(phasor(time, wave, f, start, stop)) for f in (f1, f2, 2 * f1 - f2, 2 * f2 - f1)}
+    lower = iip3_dbm(input_dbm, dbm(parts[f1]), dbm(parts[2 * f1 - f2]))
+    upper = iip3_dbm(input_dbm, dbm(parts[f2]), dbm(parts[2 * f2 - f1]))
+    return float(min(lower, upper))
+
+
+def cubic_iip3_amplitude(a1, a3):
+    """Peak input amplitude of the intercept of y = a1 x + a3 x^3: sqrt(4/3 |a1 / a3|)."""
+    if a3 == 0:
+        raise MeasureError("a3 is zero: no third-order intercept")
+    return float(np.sqrt(4 / 3 * abs(a1 / a3)))
+
+
+def fit_cubic(drive, output):
+    """Complex a1 and a3 from a single-tone compression run.
+
+    OUTPUT is the complex fundamental phasor at each real peak DRIVE, so that
+    output = a1 A + (3/4) a3 A^3. Amplitude and phase are both fitted: a
+    third-order term turned away from the linear one compresses the gain by
+    less than its magnitude, and a fit of |gain| alone reads IIP3 too high.
+    """
+    drive, output = finite(drive, "drive").astype(float), finite(output, "output").astype(complex)
+    if drive.shape != output.shape or drive.ndim != 1 or drive.size < 3:
+        raise MeasureError("fit needs three or more drive levels, each with one output")
+    if np.any(drive <= 0):
+        raise MeasureError("drive: amplitudes must be positive")
+    basis = np.column_stack([drive, 0.75 * drive**3]).astype(complex)
+    (a1, a3), *_ = np.linalg.lstsq(basis, output, rcond=None)
+    return complex(a1), complex(a3)

@@ -1,0 +1,73 @@
+import numpy as np
+import pytest
+
+from measure import MeasureError
+from measure.tones import cubic_iip3_amplitude, dbm, fit_cubic, phasor, two_tone_iip3_dbm
+
+
+def uneven_time(stop, step):
+    rng = np.random.default_rng(7)
+    time = np.cumsum(rng.uniform(0.5, 1.5, int(2 * stop / step)) * step)
+    return np.concatenate([[0.0], time[time < stop], [stop]])
+
+
+def test_phasor_of_cosine_and_sine():
+    time = uneven_time(2e-9, 0.2e-12)
+    assert phasor(time, 0.3 * np.cos(2 * np.pi * 30e9 * time), 30e9, 0, 2e-9) == pytest.approx(0.3, abs=1e-4)
+    assert phasor(time, 0.3 * np.sin(2 * np.pi * 30e9 * time), 30e9, 0, 2e-9) == pytest.approx(-0.3j, abs=1e-4)
+
+
+def test_window_of_no_whole_number_of_periods_is_an_error():
+    time = uneven_time(2e-9, 0.2e-12)
+    with pytest.raises(MeasureError, match="whole number"):
+        phasor(time, np.cos(2 * np.pi * 30e9 * time), 30e9, 0, 1.01e-9)
+    with pytest.raises(MeasureError, match="outside the run"):
+        phasor(time, np.cos(2 * np.pi * 30e9 * time), 30e9, 0, 3e-9)
+
+
+def test_nan_in_a_waveform_is_an_error():
+    time = uneven_time(1e-9, 0.2e-12)
+    wave = np.cos(2 * np.pi * 30e9 * time)
+    wave[10] = np.nan
+    with pytest.raises(MeasureError, match="NaN"):
+        phasor(time, wave, 30e9, 0, 1e-9)
+
+
+def test_cubic_two_tone_intercept_matches_closed_form():
+    a1, a3 = 10.0, -40.0
+    amplitude = 0.005
+    time = uneven_time(2.5e-9, 0.1e-12)
+    drive = amplitude * (np.cos(2 * np.pi * 29.5e9 * time) + np.cos(2 * np.pi * 30.5e9 * time))
+    wave = a1 * drive + a3 * drive**3
+    found = two_tone_iip3_dbm(time, wave, 29.5e9, 30.5e9, dbm(amplitude), 0.5e-9, 2.5e-9)
+    assert found == pytest.approx(float(dbm(cubic_iip3_amplitude(a1, a3))), abs=0.05)
+
+
+def test_twice_the_cubic_term_lowers_the_intercept_by_3_dB():
+    assert float(dbm(cubic_iip3_amplitude(10, 80))) == pytest.approx(float(dbm(cubic_iip3_amplitude(10, 40))) - 3.0103, abs=1e-3)
+
+
+def test_complex_fit_finds_a_turned_third_order_term():
+    a1, a3 = 10.0 + 0j, 40.0 * np.exp(1j * np.radians(180 - 73))
+    drive = np.linspace(0.005, 0.05, 8)
+    output = a1 * drive + 0.75 * a3 * drive**3
+    fitted_a1, fitted_a3 = fit_cubic(drive, output)
+    assert fitted_a1 == pytest.approx(a1)
+    assert fitted_a3 == pytest.approx(a3)
+    # A fit of the gain's magnitude alone sees only the in-phase part, about 0.3 of a3,
+    # and puts the intercept about 5 dB high.
+    magnitude_only = np.polyfit(0.75 * drive**2, np.abs(output) / drive, 1)[0]
+    error = float(dbm(cubic_iip3_amplitude(10, magnitude_only)) - dbm(cubic_iip3_amplitude(10, abs(fitted_a3))))
+    assert error == pytest.approx(10 * np.log10(1 / np.cos(np.radians(73))), abs=0.2)
+
+
+def test_fit_refuses_too_few_or_bad_drives():
+    with pytest.raises(MeasureError, match="three or more"):
+        fit_cubic([0.1, 0.2], [1, 2])
+    with pytest.raises(MeasureError, match="positive"):
+        fit_cubic([0.0, 0.1, 0.2], [0, 1, 2])
+
+
+def test_zero_third_order_term_has_no_intercept():
+    with pytest.raises(MeasureError, match="zero"):
+        cubic_iip3_amplitude(10, 0)
