@@ -48,7 +48,7 @@ xm2 w1 nref tail gnd sg13_lv_nmos w=80u l=1u ng=8      $ matched to xm1
 xrw1 vcc d1 gnd rppd w=0.5u l=204u b=0                $ 105 kohm, balance
 xrw2 vcc w1 gnd rppd w=0.5u l=204u b=0                $ tail x rw = 1.2 V spans w1 range
 xcc w1 gnd cap_cmim w=73u l=73u                       $ dominant pole, 8 pF
-xcw w1 gnd cparasitic c=5f
+xcw w1 gnd cparasitic c=5f                           $ loop node wiring
 
 * follower drives vb1
 xmh vcc w1g vb1 gnd sg13_lv_nmos w=2u l=0.5u ng=1     $ Vgs lifts w1 clear of the tail

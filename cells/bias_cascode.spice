@@ -44,5 +44,5 @@ xrte nte gnd gnd rppd w=0.5u l=8.3u b=0            $ 4.4 kohm, about 14 uA at tt
 xrg3 vcc d3 gnd rppd w=0.5u l=150u b=0             $ 77 kohm, balance
 xrg4 vcc g2 gnd rppd w=0.5u l=150u b=0             $ tail x rg spans g2 range
 xcc g2 gnd cap_cmim w=58u l=58u                    $ dominant pole, 5 pF
-xcw g2 gnd cparasitic c=5f
+xcw g2 gnd cparasitic c=5f                         $ loop node wiring
 .ends bias_cascode_loop

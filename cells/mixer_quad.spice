@@ -18,7 +18,7 @@ xcip   ifp   gnd   cap_cmim w=25u l=25u             $ 0.94 pF, shorts RF and the
 xcin   ifn   gnd   cap_cmim w=25u l=25u             $ matched to Cifp
 
 * wire loads
-xcw1   ifp   gnd   cparasitic c=5f
-xcw2   ifn   gnd   cparasitic c=5f
+xcw1   ifp   gnd   cparasitic c=5f              $ IF node to its load
+xcw2   ifn   gnd   cparasitic c=5f              $ matched to ifp
 
 .ends mixer_quad
