@@ -7,10 +7,13 @@
 .include ../cells/mixer_quad.spice
 
 * reference: 100 uA from 100 kohm || 1 pF, an ammeter at the pin
-iref_source 0 reference {iref}
-rref_source reference 0 100k
-cref_source reference 0 1p
-vref_pin reference iref 0
+.subckt reference_source pin
+isource 0 node {iref}
+rsource node 0 100k
+csource node 0 1p
+vpin    node pin 0
+.ends reference_source
+xref iref reference_source
 
 * the IP
 xdut rfin outp outn iref vcc 0 enakora

@@ -16,7 +16,7 @@ BLOCKS = {
     "lna": ["xdut.xcore.xlna.", "xdut.xlb.", "xdut.xle.", "xdut.xlc."],
     "balun": ["xdut.xcore.xbalun.", "xdut.xllp.", "xdut.xlln.", "xdut.xldp.", "xdut.xldn."],
     "quad": ["xquad.", "rlo_p", "rlo_n"],
-    "bias": ["xdut.xbase.", "xdut.xcascode.", "rref_source"],
+    "bias": ["xdut.xbase.", "xdut.xcascode.", "xref."],
 }
 
 run = Path(os.environ["SIGNOFF_DIR"])

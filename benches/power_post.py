@@ -30,7 +30,7 @@ def settled(wave):
 
 
 supply_current = -vectors["i(vsupply)"]
-reference = vectors["i(vref_pin)"]
+reference = vectors["i(v.xref.vpin)"]
 show("p_mw", 1e3 * settled(supply_current * vectors["v(vcc)"] + reference * vectors["v(iref)"]))
 show("i_supply_ma", 1e3 * settled(supply_current))
 show("settle_us", 1e6 * settle_time(time, supply_current, RAMP_START, FINAL_FROM))

@@ -17,9 +17,7 @@ vlo_p lo_p 0 {vlo}
 vlo_n lo_n 0 0
 
 * S-parameter copy
-iref_sp 0 iref_sp {iref}
-rref_sp iref_sp 0 100k
-cref_sp iref_sp 0 1p
+xref_sp iref_sp reference_source
 xsp rf_sp outp_sp outn_sp iref_sp supply 0 enakora
 xquad_sp outp_sp outn_sp lop_sp lon_sp ifp_sp ifn_sp 0 mixer_quad
 rlo_p_sp lo_p lop_sp 50

@@ -17,10 +17,7 @@ vlo_p lo_p 0 {vlo}
 vlo_n lo_n 0 0
 
 * switching copy: 29 GHz LO, 0 to vlo, 4 ps edges, through 50 ohm
-iref_sw 0 reference_sw {iref}
-rref_sw reference_sw 0 100k
-cref_sw reference_sw 0 1p
-vref_sw reference_sw iref_sw 0
+xref_sw iref_sw reference_source
 rsource_sw source rfin_sw 50
 xsw rfin_sw outp_sw outn_sw iref_sw vcc 0 enakora
 xquad_sw outp_sw outn_sw lop_sw lon_sw ifp_sw ifn_sw 0 mixer_quad

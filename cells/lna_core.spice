@@ -29,8 +29,8 @@ xq2 c2 vcas cm gnd npn13G2 Nx=8
 xcdec vcas gnd cap_cmim w=30u l=30u
 
 * load damping
-* rppd 4 um x 1 um, 83 ohm across Lc: flattens the tank and holds the LNA near
-* 16 dB, so Q2's two-tone collector swing keeps its Vce under 1.45 V at fast_cold
+* rppd 4 um x 1 um, 83 ohm across Lc: flattens the tank and holds the LNA at
+* about 15 dB, so Q2's two-tone collector swing keeps its Vce under 1.45 V at fast_cold
 xrd c2 vcc gnd rppd w=4u l=1u b=0
 
 * wire loads

@@ -65,8 +65,9 @@ followers ahead of the pair.
 
 3.3 **Finite loop gain spread the currents over the corners.** Ic(Q1) moved -5% to
 +10% and itail -11% to +19%. The pair tails now grow with temperature (Widlar
-copies), and the pairs are long and in weak inversion. Ic(Q1) stays within -4.3% and
-+4.7% of tt (bias_block, every corner).
+copies), and the pairs are long and in weak inversion. Ic(Q1) stays within -5.3% and
++5.1% of tt (bias_block, every corner, in the CI run of 2026-12-21), with the
+ballast matched to the LNA's 9 um base feed (4.1).
 
 3.4 **A transient from zero initial conditions failed at the cold corners.** With
 `uic`, npn13G2 self-heating stalled at the first step ("timestep too small"). The
@@ -78,7 +79,8 @@ on.
 4.1 **The Qref ballast did not match the LNA's base feed.** bias_base was sized for
 a 4 um Rfeed while the LNA's is 9 um, so the Ib.R drops no longer tracked. The
 ballast follows a 9 um Rfeed. The slip is kept as the planted fault
-ballast_mismatch, which takes Ic(Q1) to 3.92 mA at tt (power).
+ballast_mismatch, which takes Ic(Q1) to 3.92 mA at tt (power, on a copy with the
+fault's patch applied).
 
 4.2 **The noise bench's block map missed two coils.** The post refused the
 degeneration coils, which belonged to no block, so the map gives them to the balun.
