@@ -40,7 +40,7 @@ xcw3   c3    gnd   cparasitic c=5f              $ collector to RL and Co
 xcw4   c4    gnd   cparasitic c=5f              $ matched to c3
 xcw5   degp  gnd   cparasitic c=3f              $ emitter strap to Ldp
 xcw6   degn  gnd   cparasitic c=3f              $ matched to degp
-xcw7   tail  gnd   cparasitic c=5f              $ tail node to both coils and Q5
+xcw7   tail  gnd   cparasitic c=6f              $ tail budget: Q5 at the edge by the tail pin
 xcw8   outp  gnd   cparasitic c=5f              $ output pin to the quad
 xcw9   outn  gnd   cparasitic c=5f              $ matched to outp
 
