@@ -3,16 +3,7 @@
 * ---------------------------------------------------------------------------
 * The deck drives vcc, the RF source at rfin, and the LO at lo_p and lo_n.
 
-.include ../cells/enakora.spice
-.include ../cells/mixer_quad.spice
-
-* reference: 100 uA from 100 kohm || 1 pF, an ammeter at the pin
-.subckt reference_source pin
-isource 0 node {iref}
-rsource node 0 100k
-csource node 0 1p
-vpin    node pin 0
-.ends reference_source
+.include parts.sp
 xref iref reference_source
 
 * the IP

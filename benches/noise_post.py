@@ -10,21 +10,34 @@ sys.path.insert(0, str(Path(__file__).resolve().parents[1]))
 import numpy as np
 
 from measure.data import read_raw, read_table, show
-from measure.noise import BOLTZMANN, T0, block_shares, device_totals, noise_figure_db, worst_nf_db
+from measure.netlist import read_deck
+from measure.noise import (BOLTZMANN, T0, block_shares, device_totals, net_owner, noise_figure_db,
+                           prefix_owner, worst_nf_db)
 
-BLOCKS = {
-    "lna": ["xdut.xcore.xlna.", "xdut.xlb.", "xdut.xle.", "xdut.xlc."],
-    "balun": ["xdut.xcore.xbalun.", "xdut.xllp.", "xdut.xlln.", "xdut.xldp.", "xdut.xldn."],
+# The drawn core is one flat cell, so its devices go to the balun or the LNA by
+# the nets that they touch, as the core names them; everything else by its path.
+CORE = "xdut.xbody.xcore"
+CORE_NETS = [
+    ("balun", ["xbalun_b3", "xbalun_b4", "xbalun_c3", "xbalun_c4", "xbalun_e5", "xbalun_er",
+               "tail", "itail", "degp", "degn", "llp", "lln", "outp", "outn"]),
+    ("lna", ["rfin", "lb_in", "b1", "e1", "c2", "vb1", "vcas", "xlna_cm"]),
+]
+OUTSIDE = prefix_owner({
+    "lna": ["xdut.xbody.xlb.", "xdut.xbody.xle.", "xdut.xbody.xlc."],
+    "balun": ["xdut.xbody.xllp.", "xdut.xbody.xlln.", "xdut.xbody.xldp.", "xdut.xbody.xldn."],
     "quad": ["xquad.", "rlo_p", "rlo_n"],
-    "bias": ["xdut.xbase.", "xdut.xcascode.", "xref."],
-}
+    "bias": ["xdut.xbody.xbase.", "xdut.xbody.xcascode.", "xref."],
+})
 
 run = Path(os.environ["SIGNOFF_DIR"])
+block_of = net_owner(read_deck(run / "run.sp"), CORE, CORE_NETS, OUTSIDE)
+
 band = read_table(run / "noise_band.dat", ["inoise", "onoise"])
 show("nf_db", worst_nf_db(band["x"], band["inoise"], 27.5e9, 32.5e9))
 show("nf_30g_db", float(noise_figure_db(np.interp(30e9, band["x"], band["inoise"]))))
 
 spot = read_raw(run / "noise_spot.raw")
 source = float(np.sqrt(4 * BOLTZMANN * T0 * 50) * spot["onoise_spectrum"][0] / spot["inoise_spectrum"][0])
-for block, share in block_shares(device_totals(spot), BLOCKS, source).items():
+shares = block_shares(device_totals(spot), block_of, ["lna", "balun", "quad", "bias"], source)
+for block, share in shares.items():
     show(f"noise_{block}_pct", share)

@@ -12,10 +12,11 @@ rsource source rfin 50
 vlo_p lo_p 0 {vlo}
 vlo_n lo_n 0 0
 
+* every device current, so the post finds each npn13G2 by its path in the netlist
+.options savecurrents
+
 .control
-save all @q.xdut.xcore.xlna.xq1.qnpn13g2[ic] @q.xdut.xcore.xbalun.xq3.qnpn13g2[ic]
-+ @q.xdut.xcore.xbalun.xq4.qnpn13g2[ic] @q.xdut.xcore.xbalun.xq5.qnpn13g2[ic]
-+ @n.xquad.xm1.nsg13_lv_nmos[gds]
+save all @n.xquad.xm1.nsg13_lv_nmos[gds]
 tran 10n 15u 0 20n
 set filetype=binary
 write power.raw

@@ -13,12 +13,15 @@ import numpy as np
 from measure import MeasureError
 from measure.data import read_raw, show
 from measure.settle import settle_time
-from npn13g2 import DEVICES, vce
+from measure.netlist import read_deck
+from npn13g2 import collector_current, devices, vce, voltage
 
 RAMP_START, FINAL_FROM = 0.0, 14e-6
 
 run = Path(os.environ["SIGNOFF_DIR"])
 vectors = read_raw(run / "power.raw")
+netlist = read_deck(run / "run.sp")
+npn = devices(netlist, "xdut")
 time = vectors["time"]
 final = time >= FINAL_FROM
 if final.sum() < 2:
@@ -37,18 +40,18 @@ show("settle_us", 1e6 * settle_time(time, supply_current, RAMP_START, FINAL_FROM
 
 # operating point, per corner
 show("iref_delivered_ua", 1e6 * settled(reference))
-for device in ("q1", "q3", "q4", "q5"):
-    group = "xlna" if device == "q1" else "xbalun"
-    show(f"ic_{device}_ma", 1e3 * settled(vectors[f"i(@q.xdut.xcore.{group}.x{device}.qnpn13g2[ic])"]))
-show("q3_q4_split_pct", 100 * (settled(vectors["i(@q.xdut.xcore.xbalun.xq3.qnpn13g2[ic])"])
-                               / settled(vectors["i(@q.xdut.xcore.xbalun.xq4.qnpn13g2[ic])"]) - 1))
-show("vbc_q1_v", settled(vectors["v(xdut.b1)"] - vectors["v(xdut.xcore.xlna.cm)"]))
+current = {device: settled(collector_current(vectors, npn[device])) for device in ("q1", "q3", "q4", "q5")}
+for device, value in current.items():
+    show(f"ic_{device}_ma", 1e3 * value)
+show("q3_q4_split_pct", 100 * (current["q3"] / current["q4"] - 1))
+q1 = npn["q1"]
+show("vbc_q1_v", settled(voltage(vectors, q1.nets[1]) - voltage(vectors, q1.nets[0])))
 
 # the quad's on switch (static LO: lop high), channel held at 0 V by the IF loads
 show("vgs_on_v", settled(vectors["v(lop)"] - np.maximum(vectors["v(outp)"], vectors["v(ifp)"])))
 show("ron_ohm", 1 / settled(vectors["@n.xquad.xm1.nsg13_lv_nmos[gds]"]))
 
-voltages = {device: settled(wave) for device, wave in vce(vectors, "xdut").items()}
+voltages = {device: settled(wave) for device, wave in vce(vectors, netlist, "xdut").items()}
 for device, value in voltages.items():
     show(f"vce_{device}_v", value)
 show("vce_max_v", max(voltages.values()))

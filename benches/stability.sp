@@ -28,18 +28,18 @@ vport3 outn_sp 0 dc 0 ac 0 portnum 3 z0 50
 
 * kicks: 1 ps, 1 mA (1 fC), one node every 2.5 ns
 ikick_rfin  0 rfin         pulse(0 1m 0.3n  0.2p 0.2p 0.6p 1)
-ikick_vb1   0 xdut.vb1     pulse(0 1m 2.8n  0.2p 0.2p 0.6p 1)
-ikick_vcas  0 xdut.vcas    pulse(0 1m 5.3n  0.2p 0.2p 0.6p 1)
-ikick_vbb   0 xdut.vbb     pulse(0 1m 7.8n  0.2p 0.2p 0.6p 1)
-ikick_itail 0 xdut.itail   pulse(0 1m 10.3n 0.2p 0.2p 0.6p 1)
+ikick_vb1   0 xdut.xbody.vb1     pulse(0 1m 2.8n  0.2p 0.2p 0.6p 1)
+ikick_vcas  0 xdut.xbody.vcas    pulse(0 1m 5.3n  0.2p 0.2p 0.6p 1)
+ikick_vbb   0 xdut.xbody.vbb     pulse(0 1m 7.8n  0.2p 0.2p 0.6p 1)
+ikick_itail 0 xdut.xbody.itail   pulse(0 1m 10.3n 0.2p 0.2p 0.6p 1)
 ikick_vcc   0 vcc          pulse(0 1m 12.8n 0.2p 0.2p 0.6p 1)
 
 .control
 sp lin 237 1G 60G
 wrdata sparameters.dat S_1_1 S_1_2 S_1_3 S_2_1 S_2_2 S_2_3 S_3_1 S_3_2 S_3_3
 
-save v(outp) v(outn) v(rfin) v(xdut.vb1) v(xdut.vcas) v(xdut.vbb) v(xdut.itail) v(vcc)
+save v(outp) v(outn) v(rfin) v(xdut.xbody.vb1) v(xdut.xbody.vcas) v(xdut.xbody.vbb) v(xdut.xbody.itail) v(vcc)
 tran 0.5p 15.3n 0 1p
-wrdata kick.dat v(outp) v(outn) v(rfin) v(xdut.vb1) v(xdut.vcas) v(xdut.vbb) v(xdut.itail) v(vcc)
+wrdata kick.dat v(outp) v(outn) v(rfin) v(xdut.xbody.vb1) v(xdut.xbody.vcas) v(xdut.xbody.vbb) v(xdut.xbody.itail) v(vcc)
 .endc
 .end

@@ -11,6 +11,7 @@ sys.path.insert(0, str(Path(__file__).resolve().parent))
 import numpy as np
 
 from measure.data import read_raw, show
+from measure.netlist import read_deck
 from measure.tones import two_tone_iip3_dbm
 from npn13g2 import vce
 
@@ -19,9 +20,10 @@ START, STOP = 0.5e-9, 2.5e-9
 
 run = Path(os.environ["SIGNOFF_DIR"])
 vectors = read_raw(run / "twotone.raw")
+netlist = read_deck(run / "run.sp")
 peaks = {}
 for copy, instance in (("static", "xdut"), ("switching", "xsw")):
-    for device, wave in vce(vectors, instance).items():
+    for device, wave in vce(vectors, netlist, instance).items():
         peaks[(copy, device)] = float(np.max(wave))
     show(f"vce_{copy}_max_v", max(value for (name, _), value in peaks.items() if name == copy))
 for device in sorted({device for _, device in peaks}):

@@ -5,6 +5,7 @@ import numpy as np
 
 from . import MeasureError
 from .data import extreme, finite
+from .netlist import owner
 
 BOLTZMANN = 1.380649e-23
 T0 = 290.0
@@ -43,23 +44,54 @@ def device_totals(vectors):
     return {name: vectors[name] for name in names if name not in parts}
 
 
-def block_shares(contributions, blocks, source_density):
+def block_shares(contributions, block_of, blocks, source_density):
     """Each block's share (percent) of the total output noise power, the source's included.
 
     CONTRIBUTIONS maps device totals (onoise_<letter>.<path>) to output
-    densities in V/rtHz at one frequency; BLOCKS maps a block to the instance
-    path prefixes of its devices. Every device must fall in exactly one block.
-    SOURCE_DENSITY is the output density that a 290 K source would give.
+    densities in V/rtHz at one frequency; BLOCK_OF gives the block of a
+    device's path, and must give one of BLOCKS. SOURCE_DENSITY is the output
+    density that a 290 K source would give. A block with no share at all is an
+    error, since its devices were lost on the way.
     """
     if not contributions:
         raise MeasureError("no noise contributions")
     shares = dict.fromkeys(blocks, 0.0)
     for name, value in contributions.items():
         rest = name[len("onoise_"):]
-        path = rest.split(".", 1)[1] if "." in rest else rest
-        owners = [block for block, prefixes in blocks.items() if any(path.startswith(prefix) for prefix in prefixes)]
-        if len(owners) != 1:
-            raise MeasureError(f"noise generator {name} belongs to {len(owners)} blocks")
-        shares[owners[0]] += float(finite(np.ravel(value)[:1], name)[0]) ** 2
+        block = block_of(rest.split(".", 1)[1] if "." in rest else rest)
+        if block not in shares:
+            raise MeasureError(f"noise generator {name} belongs to no block")
+        shares[block] += float(finite(np.ravel(value)[:1], name)[0]) ** 2
+    empty = [block for block, value in shares.items() if value <= 0]
+    if empty:
+        raise MeasureError(f"no noise from {', '.join(empty)}")
     total = sum(shares.values()) + float(source_density) ** 2
     return {block: 100 * value / total for block, value in shares.items()}
+
+
+def prefix_owner(prefixes):
+    """A BLOCK_OF for block_shares from instance path prefixes; a path must match exactly one block."""
+    def block_of(path):
+        owners = [block for block, heads in prefixes.items() if any(path.startswith(head) for head in heads)]
+        if len(owners) != 1:
+            raise MeasureError(f"noise generator {path} belongs to {len(owners)} blocks")
+        return owners[0]
+    return block_of
+
+
+def net_owner(netlist, core, core_nets, outside):
+    """A BLOCK_OF for block_shares: inside the instance CORE by the nets each device touches, else OUTSIDE.
+
+    CORE_NETS lists, in order of precedence, each block with the nets that mark
+    it, named as the core itself names them (a flat extraction's x1_n for x1.n).
+    """
+    def block_of(path):
+        device = owner(netlist, path)
+        if not device.path.startswith(core + "."):
+            return outside(path)
+        nets = {netlist.local(core, net) for net in device.nets}
+        for block, marks in core_nets:
+            if nets & set(marks):
+                return block
+        raise MeasureError(f"noise generator {path} touches no net that marks a block: {sorted(nets)}")
+    return block_of

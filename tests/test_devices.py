@@ -1,10 +1,14 @@
 import re
 import sys
 
+import pytest
+
 from conftest import ROOT
+from measure import MeasureError
+from measure.netlist import Device, Netlist, find, read_deck
 
 sys.path.insert(0, str(ROOT / "benches"))
-from npn13g2 import DEVICES  # noqa: E402
+from npn13g2 import DEVICES, devices  # noqa: E402
 
 
 def subcircuits():
@@ -38,3 +42,25 @@ def test_every_npn13g2_of_the_ip_is_measured():
 def test_the_count_sees_nested_and_repeated_instances():
     cells = {"top": ["mid", "mid", "npn13g2"], "mid": ["npn13g2", "cap_cmim", "npn13g2"]}
     assert count(cells, "top", "npn13g2") == 5
+
+
+def ip_netlist(tmp_path):
+    deck = tmp_path / "ip.sp"
+    deck.write_text(f"ip alone\n.include {ROOT / 'cells' / 'enakora.spice'}\nxdut rfin outp outn iref vcc 0 enakora\n")
+    return read_deck(deck)
+
+
+def test_every_listed_npn13g2_is_found_in_the_schematic(tmp_path):
+    found = devices(ip_netlist(tmp_path), "xdut")
+    assert sorted(found) == sorted(DEVICES)
+    assert found["q1"].nets[:3] == ("xdut.xbody.xcore.xlna.cm", "xdut.xbody.b1", "xdut.xbody.e1")
+
+
+def test_a_missing_or_unlisted_npn13g2_fails(tmp_path):
+    netlist = ip_netlist(tmp_path)
+    q4 = find(netlist, "npn13g2", "xdut.xbody.xcore.xbalun.xq4")
+    with pytest.raises(MeasureError, match="0 npn13g2 devices at xdut.xbody.xcore.xbalun.xq4"):
+        devices(Netlist([device for device in netlist.devices if device != q4], netlist.instances), "xdut")
+    extra = Device("xdut.xbody.xcore.xspare", "npn13g2", q4.nets)
+    with pytest.raises(MeasureError, match="not in the list: xdut.xbody.xcore.xspare"):
+        devices(Netlist(netlist.devices + [extra], netlist.instances), "xdut")

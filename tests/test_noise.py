@@ -7,7 +7,8 @@ import pytest
 from conftest import CASES
 from measure import MeasureError
 from measure.data import read_raw, read_table
-from measure.noise import BOLTZMANN, T0, block_shares, device_totals, noise_factor, noise_figure_db, worst_nf_db
+from measure.noise import (BOLTZMANN, T0, block_shares, device_totals, noise_factor, noise_figure_db, prefix_owner,
+                           worst_nf_db)
 
 
 def test_matched_pad_noise_figure_equals_its_loss(tmp_path):
@@ -29,7 +30,7 @@ def test_matched_pad_noise_figure_equals_its_loss(tmp_path):
     assert sorted(totals) == ["onoise_r1", "onoise_r2", "onoise_r3"]
     factor = float(noise_factor(spot["inoise_spectrum"])[0])
     source = float(np.sqrt(4 * BOLTZMANN * T0 * 50) * spot["onoise_spectrum"][0] / spot["inoise_spectrum"][0])
-    shares = block_shares(totals, {"series": ["r1", "r3"], "shunt": ["r2"]}, source)
+    shares = block_shares(totals, prefix_owner({"series": ["r1", "r3"], "shunt": ["r2"]}), ["series", "shunt"], source)
     assert shares["series"] + shares["shunt"] == pytest.approx(100 * (1 - 1 / factor), abs=0.01)
     assert shares["series"] == pytest.approx(shares["shunt"], rel=0.5)
 
@@ -91,16 +92,28 @@ def test_device_totals_drop_their_parts():
 
 def test_block_shares_add_the_source_and_split_by_path():
     contributions = {"onoise_q.xdut.xlna.q1": 3.0, "onoise_n.xdut.xlna.xrfeed.nr1": 1.0, "onoise_q.xdut.xbalun.q3": 2.0}
-    shares = block_shares(contributions, {"lna": ["xdut.xlna."], "balun": ["xdut.xbalun."]}, 4.0)
+    owners = prefix_owner({"lna": ["xdut.xlna."], "balun": ["xdut.xbalun."]})
+    shares = block_shares(contributions, owners, ["lna", "balun"], 4.0)
     assert shares["lna"] == pytest.approx(100 * 10 / 30)
     assert shares["balun"] == pytest.approx(100 * 4 / 30)
 
 
 def test_block_shares_refuse_an_unowned_or_twice_owned_generator():
     with pytest.raises(MeasureError, match="0 blocks"):
-        block_shares({"onoise_r.xother.r1": 1.0}, {"lna": ["xdut.xlna."]}, 1.0)
+        block_shares({"onoise_r.xother.r1": 1.0}, prefix_owner({"lna": ["xdut.xlna."]}), ["lna"], 1.0)
     with pytest.raises(MeasureError, match="2 blocks"):
-        block_shares({"onoise_q.xdut.xlna.q1": 1.0}, {"lna": ["xdut.xlna."], "all": ["xdut."]}, 1.0)
+        block_shares({"onoise_q.xdut.xlna.q1": 1.0}, prefix_owner({"lna": ["xdut.xlna."], "all": ["xdut."]}), ["lna", "all"], 1.0)
+    with pytest.raises(MeasureError, match="no block"):
+        block_shares({"onoise_q.xdut.xlna.q1": 1.0}, lambda path: "quad", ["lna"], 1.0)
+
+
+@pytest.mark.parametrize("order", [1, -1])
+def test_a_block_with_no_noise_is_an_error(order):
+    contributions = dict(list({"onoise_q.xdut.xlna.q1": 3.0, "onoise_q.xdut.xbalun.q3": 0.0}.items())[::order])
+    with pytest.raises(MeasureError, match="no noise from balun"):
+        block_shares(contributions, prefix_owner({"lna": ["xdut.xlna."], "balun": ["xdut.xbalun."]}), ["lna", "balun"], 1.0)
+    with pytest.raises(MeasureError, match="no noise from quad"):
+        block_shares({"onoise_q.xdut.xlna.q1": 3.0}, prefix_owner({"lna": ["xdut.xlna."]}), ["lna", "quad"], 1.0)
 
 
 def test_garbled_raw_file_is_an_error(tmp_path):

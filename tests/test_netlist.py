@@ -1,0 +1,54 @@
+import pytest
+
+from conftest import CASES
+from measure import MeasureError
+from measure.netlist import find, flatten, owner, read_deck
+from measure.noise import net_owner, prefix_owner
+
+
+def test_nested_deck_flattens_with_ports_bound_and_inner_nets_prefixed():
+    netlist = read_deck(CASES / "nested.sp")
+    paths = sorted(device.path for device in netlist.devices)
+    assert paths == ["rsource", "vsupply", "xdut.xbody.xbias", "xdut.xbody.xcore.cw1", "xdut.xbody.xcore.rx1",
+                     "xdut.xbody.xcore.xbalun_xq3", "xdut.xbody.xcore.xlna_xq1", "xdut.xbody.xcore.xlna_xq2",
+                     "xdut.xbody.xlb.lcoil", "xdut.xbody.xlb.rloss"]
+    q1 = find(netlist, "npn13g2", "xdut.xbody.xcore.xlna.xq1")
+    assert q1.nets == ("xdut.xbody.xcore.xlna_cm", "rfin", "0", "0")
+    # the continuation line ties both loop ports to one net
+    assert find(netlist, "rppd", "xdut.xbody.xbias").nets[2:] == ("xdut.w1", "xdut.w1")
+    assert netlist.local("xdut.xbody.xcore", "xdut.xbody.mid") == "c2"
+    assert netlist.local("xdut.xbody.xcore", "xdut.xbody.xcore.xbalun_b3") == "xbalun_b3"
+
+
+def test_a_missing_or_doubled_device_is_an_error():
+    netlist = read_deck(CASES / "nested.sp")
+    with pytest.raises(MeasureError, match="0 npn13g2"):
+        find(netlist, "npn13g2", "xdut.xbody.xcore.xbalun.xq4")
+    with pytest.raises(MeasureError, match="no device holds"):
+        owner(netlist, "xdut.xbody.xother.r1")
+
+
+def test_noise_generators_go_to_blocks_by_the_nets_they_touch():
+    netlist = read_deck(CASES / "nested.sp")
+    outside = prefix_owner({"lna": ["xdut.xbody.xlb."], "bias": ["xdut.xbody.xbias"]})
+    block_of = net_owner(netlist, "xdut.xbody.xcore", [("balun", ["xbalun_b3", "out"]), ("lna", ["rfin", "xlna_cm", "c2"])], outside)
+    assert block_of("xdut.xbody.xcore.xlna_xq1.qnpn13g2") == "lna"
+    assert block_of("xdut.xbody.xcore.xlna_xq2.qnpn13g2") == "lna"
+    assert block_of("xdut.xbody.xcore.xbalun_xq3.qnpn13g2") == "balun"
+    # a resistor from the LNA's output to the balun's base belongs to the balun
+    assert block_of("xdut.xbody.xcore.rx1") == "balun"
+    assert block_of("xdut.xbody.xlb.rloss") == "lna"
+    assert block_of("xdut.xbody.xbias.nr1") == "bias"
+    with pytest.raises(MeasureError, match="touches no net"):
+        net_owner(netlist, "xdut.xbody.xcore", [("balun", ["out"])], outside)("xdut.xbody.xcore.xlna_xq1.qnpn13g2")
+
+
+def test_unknown_elements_and_broken_subcircuits_are_errors():
+    with pytest.raises(MeasureError, match="kind not read"):
+        flatten("title\nq1 c b e model\n")
+    with pytest.raises(MeasureError, match="never closed"):
+        flatten("title\n.subckt a x\nr1 x 0 1\n")
+    with pytest.raises(MeasureError, match="ports"):
+        flatten("title\n.subckt a x y\nr1 x y 1\n.ends\nx1 n a\n")
+    with pytest.raises(MeasureError, match="no such deck"):
+        read_deck(CASES / "absent.sp")
