@@ -5,7 +5,7 @@ CONFIGS := $(wildcard signoff/*.toml)
 CONFIGS := $(filter-out %.limits.toml,$(CONFIGS))
 SIM     := signoff sim signoff/enakora.toml
 
-.PHONY: function test pytest signoff blocks crossings clean
+.PHONY: function test pytest signoff blocks crossings clean layout layout-png
 
 # main job: the whole circuit in transient at tt
 function:
@@ -17,7 +17,7 @@ test: pytest signoff
 pytest:
 	python3 -m pytest -q tests
 
-signoff:
+signoff: layout
 	@status=0; for config in $(CONFIGS); do signoff run $$config || status=1; done; \
 	echo "--- signoff/pending ---"; cat signoff/pending; exit $$status
 
@@ -30,6 +30,23 @@ blocks:
 crossings:
 	$(SIM) lna_block balun_block bias_block --corner slow_cold
 	$(SIM) lna_block balun_block bias_block --corner fast_hot --at vdd=1.9
+
+# fe_core layout: npn cells from the kit's PCell, Magic, then EXTBlock
+MAGICRC := $(PDK_ROOT)/ihp-sg13g2/libs.tech/magic/ihp-sg13g2.magicrc
+PYTHON_EXE ?= python3
+
+layout: build/layout/fe_core.gds
+
+build/layout/fe_core.gds: layout/fe_core.tcl layout/npn_cells.py layout/extblock.py
+	mkdir -p build/layout
+	rm -f $@
+	$(PYTHON_EXE) layout/npn_cells.py build/layout 1 4 8
+	magic -dnull -noconsole -rcfile $(MAGICRC) layout/fe_core.tcl < /dev/null > build/layout/magic.log 2>&1
+	$(PYTHON_EXE) layout/extblock.py $@
+
+# small picture of the layout for the documents
+layout-png: build/layout/fe_core.gds
+	klayout -zz -r layout/layout_png.py -rd gds=build/layout/fe_core.gds -rd png=doc/fe_core_layout.png
 
 clean:
 	rm -rf build

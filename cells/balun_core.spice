@@ -33,15 +33,4 @@ xqr    itail itail er   gnd npn13G2 Nx=1            $ reference diode at 0.55 mA
 xrr    er    gnd   gnd rppd w=2u l=2.31u b=0        $ 318 ohm, sets 1:10 across the 2.5x density step
 xcr    itail gnd   cap_cmim w=20u l=20u             $ 600 fF, filters the reference noise above 1 GHz
 
-* wire loads
-xcw1   b3    gnd   cparasitic c=5f              $ Cc and feed to the base
-xcw2   b4    gnd   cparasitic c=3f              $ short strap to Q4 decoupling
-xcw3   c3    gnd   cparasitic c=5f              $ collector to RL and Co
-xcw4   c4    gnd   cparasitic c=5f              $ matched to c3
-xcw5   degp  gnd   cparasitic c=3f              $ emitter strap to Ldp
-xcw6   degn  gnd   cparasitic c=3f              $ matched to degp
-xcw7   tail  gnd   cparasitic c=6f              $ tail budget: Q5 at the edge by the tail pin
-xcw8   outp  gnd   cparasitic c=5f              $ output pin to the quad
-xcw9   outn  gnd   cparasitic c=5f              $ matched to outp
-
 .ends balun_core

@@ -33,10 +33,4 @@ xcdec vcas gnd cap_cmim w=30u l=30u
 * about 15 dB, so Q2's two-tone collector swing keeps its Vce under 1.45 V at fast_cold
 xrd c2 vcc gnd rppd w=4u l=1u b=0
 
-* wire loads
-xcw1 b1 gnd cparasitic c=5f  $ base wire from Lb pad and Cex
-xcw2 e1 gnd cparasitic c=4f  $ emitter strap to Le
-xcw3 cm gnd cparasitic c=4f  $ short Q1 to Q2 link
-xcw4 c2 gnd cparasitic c=5f  $ collector wire to Lc and the balun
-
 .ends lna_core

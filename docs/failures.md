@@ -84,3 +84,20 @@ fault's patch applied).
 
 4.2 **The noise bench's block map missed two coils.** The post refused the
 degeneration coils, which belonged to no block, so the map gives them to the balun.
+
+## 5. Layout
+
+5.1 **LVS refused the schematic's wire loads.** The cparasitic lines of lna_core
+and balun_core are ideal elements, which no layout can match (signoff run
+signoff/core.toml --only lvs, 2026-12-21). They are removed; the extraction's
+wire capacitance replaces them.
+
+5.2 **The feed resistors' via stacks missed their stubs.** Rb3's and Rb4's stacks
+were placed at the stub height of the 9 um Rfeed, which left 0.133 um2 stubs and
+0.005 um notches (M2.d, M2.b; signoff run signoff/core.toml --only drc,
+2026-12-21). A stub sits l/2 + 0.055 um from the centre; the stacks moved onto it.
+
+5.3 **Cop's plate beside Cc's coupled outp to b3.** With a 0.6 um gap between the
+two bottom plates, outp to b3 was 1.58 fF against 0.06 fF for outn to b4
+(signoff extract signoff/core.toml fe_core, extracted, 2026-12-21). Cop and Con
+moved out by 3 um: 0.27 fF.
