@@ -35,7 +35,9 @@ class Netlist:
         return self.instances[path][1]
 
     def local(self, path, net):
-        """NET as the subcircuit at PATH names it: a port, or an inner net with '_' for '.'."""
+        """NET as the subcircuit at PATH names it: a port, an inner net with '_' for '.', or 0 for ground."""
+        if net in GROUND:
+            return "0"
         if net.startswith(path + "."):
             return net[len(path) + 1:].replace(".", "_")
         names = [port for port, outer in self.ports(path).items() if outer == net]

@@ -84,14 +84,24 @@ def net_owner(netlist, core, core_nets, outside):
 
     CORE_NETS lists, in order of precedence, each block with the nets that mark
     it, named as the core itself names them (a flat extraction's x1_n for x1.n).
+    A device that touches no marked net, such as the tie-off of a floating
+    resistor body in an extraction, goes by the nets one device away from it.
     """
+    inside = [device for device in netlist.devices if device.path.startswith(core + ".")]
+
+    def marked(nets):
+        local = {netlist.local(core, net) for net in nets}
+        return next((block for block, marks in core_nets if local & set(marks)), None)
+
     def block_of(path):
         device = owner(netlist, path)
         if not device.path.startswith(core + "."):
             return outside(path)
-        nets = {netlist.local(core, net) for net in device.nets}
-        for block, marks in core_nets:
-            if nets & set(marks):
-                return block
-        raise MeasureError(f"noise generator {path} touches no net that marks a block: {sorted(nets)}")
+        block = marked(device.nets)
+        if block is None:
+            own = {net for net in device.nets if netlist.local(core, net) != "0"}
+            block = marked({net for other in inside if own & set(other.nets) for net in other.nets})
+        if block is None:
+            raise MeasureError(f"noise generator {path} touches no net that marks a block, nor do its neighbours")
+        return block
     return block_of

@@ -9,7 +9,7 @@ from measure.noise import net_owner, prefix_owner
 def test_nested_deck_flattens_with_ports_bound_and_inner_nets_prefixed():
     netlist = read_deck(CASES / "nested.sp")
     paths = sorted(device.path for device in netlist.devices)
-    assert paths == ["rsource", "vsupply", "xdut.xbody.xbias", "xdut.xbody.xcore.cw1", "xdut.xbody.xcore.rx1",
+    assert paths == ["rsource", "vsupply", "xdut.xbody.xbias", "xdut.xbody.xcore.cw1", "xdut.xbody.xcore.cw2", "xdut.xbody.xcore.rfloat0", "xdut.xbody.xcore.rx1",
                      "xdut.xbody.xcore.xbalun_xq3", "xdut.xbody.xcore.xlna_xq1", "xdut.xbody.xcore.xlna_xq2",
                      "xdut.xbody.xlb.lcoil", "xdut.xbody.xlb.rloss"]
     q1 = find(netlist, "npn13g2", "xdut.xbody.xcore.xlna.xq1")
@@ -38,6 +38,8 @@ def test_noise_generators_go_to_blocks_by_the_nets_they_touch():
     # a resistor from the LNA's output to the balun's base belongs to the balun
     assert block_of("xdut.xbody.xcore.rx1") == "balun"
     assert block_of("xdut.xbody.xlb.rloss") == "lna"
+    # a tie-off touches no marked net; the net one capacitor away marks it
+    assert block_of("xdut.xbody.xcore.rfloat0") == "balun"
     assert block_of("xdut.xbody.xbias.nr1") == "bias"
     with pytest.raises(MeasureError, match="touches no net"):
         net_owner(netlist, "xdut.xbody.xcore", [("balun", ["out"])], outside)("xdut.xbody.xcore.xlna_xq1.qnpn13g2")

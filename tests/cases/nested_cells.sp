@@ -16,6 +16,8 @@ xlna_xq2 c2 c2 xlna_cm gnd npn13G2 Nx=8
 xbalun_xq3 out xbalun_b3 gnd gnd npn13G2 Nx=8
 rx1 c2 xbalun_b3 4k
 cw1 xbalun_b3 gnd 2f
+cw2 net_body xbalun_b3 0.1f
+rfloat0 net_body 0 1e15             $ a floating resistor body, tied off
 .ends core
 
 .subckt coil a b l=1n
