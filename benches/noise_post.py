@@ -10,7 +10,7 @@ sys.path.insert(0, str(Path(__file__).resolve().parents[1]))
 import numpy as np
 
 from measure.data import read_raw, read_table, show
-from measure.netlist import read_deck
+from measure.netlist import capacitance, expand, extracted, flatten
 from measure.noise import (BOLTZMANN, T0, block_shares, device_totals, net_owner, noise_figure_db,
                            prefix_owner, worst_nf_db)
 
@@ -30,7 +30,13 @@ OUTSIDE = prefix_owner({
 })
 
 run = Path(os.environ["SIGNOFF_DIR"])
-block_of = net_owner(read_deck(run / "run.sp"), CORE, CORE_NETS, OUTSIDE)
+deck = expand(run / "run.sp")
+netlist = flatten(deck)
+block_of = net_owner(netlist, CORE, CORE_NETS, OUTSIDE)
+
+# which core ran, and the wiring on the tail against its budget
+show("core_extracted", float(extracted(deck, "fe_core")))
+show("tail_wire_ff", 1e15 * capacitance(netlist, CORE, "tail"))
 
 band = read_table(run / "noise_band.dat", ["inoise", "onoise"])
 show("nf_db", worst_nf_db(band["x"], band["inoise"], 27.5e9, 32.5e9))

@@ -19,6 +19,7 @@ class Device:
     path: str
     kind: str
     nets: tuple
+    value: float = 0.0
 
 
 @dataclass
@@ -109,6 +110,19 @@ def _nodes(words):
     return words[1:count + 1], letter
 
 
+SUFFIX = {"f": 1e-15, "p": 1e-12, "n": 1e-9, "u": 1e-6, "m": 1e-3, "k": 1e3, "meg": 1e6, "g": 1e9, "t": 1e12}
+
+
+def _value(words):
+    """A plain capacitor's value, as ngspice reads a number with a scale suffix."""
+    if len(words) < 4:
+        raise MeasureError(f"netlist: capacitor {words[0]} has no value")
+    match = re.fullmatch(r"([-+]?[0-9.]+(?:e[-+]?[0-9]+)?)(meg|[fpnumkgt])?[a-z]*", words[3])
+    if not match:
+        raise MeasureError(f"netlist: capacitor {words[0]} has a value not read here: {words[3]}")
+    return float(match.group(1)) * SUFFIX.get(match.group(2), 1.0)
+
+
 def flatten(text):
     """Every leaf device of the deck, with its path and its nets as ngspice names them."""
     cells = parse(text)
@@ -128,7 +142,7 @@ def flatten(text):
                 instances[path] = (master, dict(zip(ports, nets)))
                 walk(master, path + ".", dict(zip(ports, nets)), depth + 1)
             else:
-                devices.append(Device(path, master, nets))
+                devices.append(Device(path, master, nets, _value(words) if master == "c" else 0.0))
 
     walk("", "", {}, 0)
     if not devices:
@@ -157,6 +171,30 @@ def expand(path, depth=0):
 
 def read_deck(path):
     return flatten(expand(path))
+
+
+def extracted(text, cell):
+    """Whether the deck's definition of CELL is an extraction by Magic, which heads it so."""
+    lines = [line.strip().lower() for line in text.splitlines()]
+    heads = [lines[number - 1] if number else "" for number, line in enumerate(lines)
+             if line.split()[:2] == [".subckt", cell.lower()]]
+    if not heads:
+        raise MeasureError(f"netlist: no definition of {cell}")
+    return all("extracted by magic" in head for head in heads)
+
+
+def capacitance(netlist, instance, net):
+    """Total of the plain capacitors inside INSTANCE that touch NET (as the instance names it), in farads.
+
+    Kit capacitors are cells, not plain ones, so on an extraction this is the
+    wiring that Magic found on the net.
+    """
+    total = 0.0
+    for device in netlist.devices:
+        if device.kind == "c" and device.path.startswith(instance + ".") \
+                and net in {netlist.local(instance, node) for node in device.nets}:
+            total += device.value
+    return total
 
 
 def key(path):

@@ -2,7 +2,7 @@ import pytest
 
 from conftest import CASES
 from measure import MeasureError
-from measure.netlist import find, flatten, owner, read_deck
+from measure.netlist import capacitance, extracted, find, flatten, owner, read_deck
 from measure.noise import net_owner, prefix_owner
 
 
@@ -54,3 +54,20 @@ def test_unknown_elements_and_broken_subcircuits_are_errors():
         flatten("title\n.subckt a x y\nr1 x y 1\n.ends\nx1 n a\n")
     with pytest.raises(MeasureError, match="no such deck"):
         read_deck(CASES / "absent.sp")
+
+
+def test_an_extraction_is_told_from_a_schematic_by_its_heading():
+    extraction = "title\n* core, extracted by Magic\n.subckt core a b\ncw1 a b 2f\n.ends\n"
+    schematic = "title\n* core\n.subckt core a b\nxc a b cap_cmim w=2u l=2u\n.ends\n"
+    assert extracted(extraction, "core")
+    assert not extracted(schematic, "core")
+    with pytest.raises(MeasureError, match="no definition of other"):
+        extracted(schematic, "other")
+
+
+def test_wiring_on_a_net_adds_every_plain_capacitor_that_touches_it():
+    netlist = read_deck(CASES / "nested.sp")
+    assert capacitance(netlist, "xdut.xbody.xcore", "xbalun_b3") == pytest.approx(2.1e-15)
+    assert capacitance(netlist, "xdut.xbody.xcore", "c2") == 0.0
+    with pytest.raises(MeasureError, match="value not read"):
+        flatten("title\nc1 a 0 lots\n")
