@@ -14,8 +14,13 @@ xrb4   vbb   b4    gnd rppd w=0.5u l=8u b=0         $ same w/l as Q3's feed, so 
 xcb4   b4    gnd   cap_cmim w=30u l=30u             $ 1.35 pF, 4 ohm at 30 GHz: Q4's base to AC ground
 
 * emitter-coupled pair
-xq3    c3    b3    degp gnd npn13G2 Nx=8            $ 0.34 mA an emitter: low rb for noise, fT near 200 GHz
-xq4    c4    b4    degn gnd npn13G2 Nx=8            $ matched to Q3
+xq3    c3    b3    degp gnd npn13G2 Nx=4            $ 0.65 mA an emitter: half the C_bc of Nx=8, whose area draw set the phase spread
+xq4    c4    b4    degn gnd npn13G2 Nx=4            $ matched to Q3
+
+* phase trim
+* A matched MIM feed from Q3's base to its collector stands in for the C_bc removed above
+* and centres the phase error, at a tenth of the HBT junction's mismatch.
+xcf    b3    c3    cap_cmim w=1.7u l=1.7u           $ 4.6 fF: nominal phase error -1.0 to +1.1 deg over the corners
 
 * collector loads
 xrlp   llp   c3    gnd rppd w=8u l=5u b=0           $ 170 ohm: 0.47 V at 2.75 mA, 0.34 mA/um

@@ -35,7 +35,7 @@ The cells are hand-written SPICE in cells/, one block a file.
 | cell | holds |
 |---|---|
 | lna_core | Q1 and Q2 (Nx=8 each), Cex, Cin, rppd base feed Rfeed, cascode decoupling, load damping Rd |
-| balun_core | Q3 and Q4 (Nx=8), Q5 tail mirror and its reference, rppd loads and base feeds, Cc, Co |
+| balun_core | Q3 and Q4 (Nx=4) with a cap_cmim phase trim from Q3's base to its collector, Q5 tail mirror and its reference, rppd loads and base feeds, Cc, Co |
 | fe_core | the core to be drawn: lna_core and balun_core |
 | bias_base | Qref at Q1's current density with its ballast, held by an NMOS error loop; unit current out |
 | bias_cascode | vcas and vbb from one rppd chain, tail reference current from an NMOS loop |

@@ -84,3 +84,58 @@ fault's patch applied).
 
 4.2 **The noise bench's block map missed two coils.** The post refused the
 degeneration coils, which belonged to no block, so the map gives them to the balun.
+
+## 5. Mismatch
+
+5.1 **Q3's collector-base capacitance set the phase-error spread.** The kit draws
+one area factor for each npn13G2 instance, with a sigma of 10% whatever its Nx,
+and scales every junction capacitance, saturation current and resistance of the
+device with it. Each device or group was put in mismatch alone (the kit's instance
+parameter mm_ok=0 on all the others, the other model libraries nominal) in copies of
+the ac deck, over the same 30 seeds (ac, tt, schematic with the 6 fF tail, 2026-12-21).
+With Nx=8 the phase error over the band spread as the table below gives.
+
+| in mismatch | sigma (deg) | worst (deg) | sigma of the signed error at 30 GHz (deg) |
+|---|---|---|---|
+| Q3 and Q4 | 1.32 | 4.98 | 1.60 |
+| Q3 alone | 1.31 | 4.80 | 1.39 |
+| Q4 alone | 1.00 | 3.67 | 1.03 |
+| Q5 and Qr (tail mirror) | 0.32 | 2.43 | 0.29 |
+| quad switches | 0.18 | 2.16 | 0.16 |
+| every resistor | 0.06 | 2.02 | 0.06 |
+| bias_base bipolars | 0.05 | 2.07 | 0.05 |
+| bias_cascode bipolars (vbb, itail) | 0.005 | 1.91 | 0.005 |
+| bias_cascode MOS | 0.002 | 1.90 | 0.002 |
+| Q1 and Q2 | 0.002 | 1.90 | 0.001 |
+| every capacitor | 0.001 | 1.90 | 0.002 |
+
+Qr alone gave 0.007 deg, so Q5's own draw is the tail's share. With nominal models,
+Q3 at 1.1 times its area moved the error by -1.44 deg, and its base-collector
+capacitances alone (cbco, cjc, cjep) scaled by 1.1 moved it by -1.43 deg. Its
+current, C_be, substrate capacitance and resistances moved it by 0.3 deg or less
+each. Q3's C_bc feeds the LNA output straight into c3 in quadrature with the signal
+current. On Q4's side, 1.5 fF more at c4 moved the error by +1.0 deg.
+
+5.2 **Q3 and Q4 are Nx=4, and a MIM capacitor trims the phase.** Halving Nx halves
+C_bc and its spread, but alone it moved the nominal error at tt from 1.90 to 4.65 deg,
+because Q3's C_bc had cancelled part of the tail's error. A 1.7 um cap_cmim (4.6 fF)
+from Q3's base to its collector gives that feed back, with the kit's 1% MIM matching.
+The table below gives each trial of the ac deck at tt over 30 fixed seeds and over
+300, on the schematic. The Nx=6 and Nx=5 rows were run on copies of the deck, so
+their 30 samples differ from those of signoff's netlist.
+
+| Q3, Q4 | Cf | mean+3 sigma, 30 (deg) | worst, 30 (deg) | mean+3 sigma, 300 (deg) | worst, 300 (deg) |
+|---|---|---|---|---|---|
+| Nx=8 | none | 5.74 | 4.68 | 6.70 | 7.22 |
+| Nx=8 | 1.1 um | 5.05 | 4.18 | | |
+| Nx=6 | 1.3 um | 4.19 | 3.69 | 4.35 | 5.25 |
+| Nx=5 | 1.4 um | | | 3.87 | 4.80 |
+| Nx=4 | 1.7 um | 2.90 | 2.37 | 3.17 | 3.46 |
+
+The nominal error is now 0.86, 1.09, 1.04, 0.96 and 0.99 deg at tt, slow_cold,
+slow_hot, fast_cold and fast_hot (ac). At slow_hot the 30 samples give 4.03 deg for
+mean plus three sigma and 3.44 deg at worst, against 8.59 and 6.98 deg with Nx=8.
+The price is noise and swing. NF at slow_hot rose from 3.12 to 3.32 dB, with the
+balun's share from 7.8% to 11.8% (noise). Q2's two-tone Vce at fast_cold rose from
+1.405 to 1.422 V (twotone), and Q5's operating Vce at tt fell from 0.595 to 0.565 V
+(power). All runs are of 2026-12-21.
