@@ -5,7 +5,8 @@ The plan was read against the specification before any circuit existed, by
 reviewers who had no part in it, each working concrete cases through it. The table
 holds each fault that was shown with a failing case, with its severity, the fix, and
 the test or run that covers it. R1 to R9 come from the first reading; S1 and S2 from
-a second one, taken along with the first circuit.
+a second one, taken along with the first circuit; T1 to T5 from a third, before the
+core was drawn and the model built.
 
 .. list-table::
    :header-rows: 1
@@ -94,7 +95,56 @@ a second one, taken along with the first circuit.
        extracted row would still be judged on the schematic; 15 fF at the balun's
        tail or a failed LVS would leave every row green.
      - High
-     - A second configuration of kind analog with fe_core as its drawn block, every
-       extracted-transistor row at every corner, bias blocks and coils as
-       schematics around it.
-     - not built yet (it comes with the drawn core)
+     - signoff/core.toml, of kind analog, signs fe_core's DRC, LVS and extraction
+       with the noise figure on the extracted core. In signoff/enakora.toml fe_core
+       has its layout key, so every row there runs on the extraction.
+     - core_extracted (the noise bench finds Magic's extraction in the netlist that
+       ran, at every corner); the planted layout fault q4_emitter_strap, caught by
+       LVS
+   * - T1
+     - Block gains read inside one flat core multiply back to that run's own gain,
+       so a model fitted to them agrees with the circuit by construction; and the
+       static-LO AC gain sits 0.7 to 1.5 dB below the switching-LO transient gain.
+     - High
+     - The model carries the balun's output impedance and drives the real quad; the
+       agreement row compares switching-LO transient gains of model and extracted
+       circuit at a level no fit uses; the model fault shrinks the degeneration
+       coils.
+     - model_gain_agreement and the model fault; not built yet, listed in
+       signoff/pending
+   * - T2
+     - Each femtofarad at the balun's tail adds 0.1 to 0.2 deg of phase error, and
+       the tail had no capacitance budget although it runs out to both coils.
+     - High
+     - Q5 at the core's edge beside the tail pin, a 6 fF budget for the tail's
+       extracted wiring, carried as the schematic's wire load through the mismatch
+       work.
+     - tail_wire (extracted wiring on the tail, at most 6 fF), phase_error_3sigma at
+       tt and its slow_hot stretch twin
+   * - T3
+     - Both bias loops close inside the IP, so their margins could only be taken on
+       stand-in loads, or through a second copy of the IP.
+     - Medium
+     - enakora closes enakora_body, which brings each loop's break out as two
+       ports; the loops bench opens one at a time inside the whole circuit.
+     - loops (bias_loop_base_margin, bias_loop_cascode_margin)
+   * - T4
+     - A flat extraction renumbers every rppd and cap_cmim and renames inner nets,
+       so probes by path and a noise map by instance name break, and a map that
+       gave all of the core to one block would hide R8.
+     - High
+     - The posts read the netlist that ran: each listed npn13G2 is found by its
+       path with '.' or '_' as separator, and each noise generator in the core goes
+       to the LNA or the balun by the nets it touches.
+     - tests/test_netlist.py and tests/test_devices.py (a missing or unlisted device
+       fails, a block with no noise fails); the noise and power benches on the
+       extraction
+   * - T5
+     - The intercept was taken at -25 dBm per tone, where IM3 rises with a slope
+       near 5.5 and the fundamental is compressed, so it quoted a large-signal
+       figure as the margin for the model row.
+     - Medium
+     - The intercept comes from -41 and -38 dBm runs whose IM3 slope must lie
+       within 3 plus or minus 0.2; the -25 dBm run stays for the Vce stress; the
+       model's compression fit uses only levels where the cubic holds.
+     - twotone_iip3 with its slope check; the model's fit residual (not built yet)
