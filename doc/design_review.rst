@@ -70,7 +70,9 @@ core was drawn and the model built.
      - A balun holding +5 dBm IIP3 with resistive degeneration adds 0.8 to 1 dB
        behind 12 dB of LNA gain.
      - Medium
-     - 15 dB of LNA gain into Q3's base; coil degeneration and Nx=8 in the balun.
+     - 15 dB of LNA gain into Q3's base; coil degeneration in the balun. The pair
+       began at Nx=8 and is Nx=4 since the mismatch work (T2), which raised the
+       balun's share; the noise row keeps its margin.
      - noise (each block's share)
    * - R9
      - A fixed Q1 Vce of 0.8 V gives Q2 1.27 V at 2.1 V and leaves 0.15 V of
