@@ -25,11 +25,15 @@ signoff:
 blocks:
 	$(SIM) lna_block balun_block bias_block --corner tt
 
-# each block's shortest bench at the crossings the ranges allow, outside CI:
-# slow and cold at low supply, and fast and hot at low supply
+# each block's shortest bench, and the whole circuit's ac, power, noise and
+# twotone, at the crossings of the ranges: outside CI, one corner a run
+CROSSINGS := slow_cold fast_hot_low_supply slow_cold_passives_best slow_hot_passives_best \
+             fast_cold_passives_worst fast_hot_passives_worst
 crossings:
-	$(SIM) lna_block balun_block bias_block --corner slow_cold
-	$(SIM) lna_block balun_block bias_block --corner fast_hot --at vdd=1.9
+	@status=0; for corner in $(CROSSINGS); do \
+	  signoff sim -j 2 crossings/crossings.toml lna_block balun_block bias_block ac power noise twotone \
+	    --corner $$corner --out build/signoff/crossings.$$corner || status=1; \
+	done; exit $$status
 
 clean:
 	rm -rf build

@@ -37,20 +37,52 @@ def dbm(amplitude, resistance=50.0):
     return 10 * np.log10(power / 1e-3)
 
 
+def available_dbm(emf, resistance=50.0):
+    """Power that a source of peak EMF behind RESISTANCE gives a matched load, in dBm."""
+    return dbm(np.abs(finite(emf, "EMF")) / 2, resistance)
+
+
 def iip3_dbm(input_dbm, fundamental_dbm, im3_dbm):
     """Input intercept from one two-tone point: Pin + (Pfund - Pim3) / 2, all per tone."""
     return input_dbm + (fundamental_dbm - im3_dbm) / 2
 
 
+def two_tone_levels(time, wave, f1, f2, start, stop):
+    """Levels in dBm of the tones F1 and F2 in WAVE and of their products 2 F1 - F2 (lower) and 2 F2 - F1 (upper)."""
+    if f1 <= 0 or f2 <= f1:
+        raise MeasureError("two tones need 0 < f1 < f2")
+    freqs = {"f1": f1, "f2": f2, "lower": 2 * f1 - f2, "upper": 2 * f2 - f1}
+    if freqs["lower"] <= 0:
+        raise MeasureError("the lower product 2 f1 - f2 falls at or below 0 Hz")
+    return {name: float(dbm(abs(phasor(time, wave, freq, start, stop)))) for name, freq in freqs.items()}
+
+
 def two_tone_iip3_dbm(time, wave, f1, f2, input_dbm, start, stop):
     """IIP3 from a two-tone waveform, the lower and upper products taken apart; the lower of the two is returned."""
-    beat = abs(f2 - f1)
-    if beat <= 0:
-        raise MeasureError("two tones need two frequencies")
-    parts = {f: abs(phasor(time, wave, f, start, stop)) for f in (f1, f2, 2 * f1 - f2, 2 * f2 - f1)}
-    lower = iip3_dbm(input_dbm, dbm(parts[f1]), dbm(parts[2 * f1 - f2]))
-    upper = iip3_dbm(input_dbm, dbm(parts[f2]), dbm(parts[2 * f2 - f1]))
+    levels = two_tone_levels(time, wave, f1, f2, start, stop)
+    lower = iip3_dbm(input_dbm, levels["f1"], levels["lower"])
+    upper = iip3_dbm(input_dbm, levels["f2"], levels["upper"])
     return float(min(lower, upper))
+
+
+def im3_slope(input_dbm, im3_dbm):
+    """Slope of a third-order product's level against the tone level, dB per dB, fitted over two or more runs."""
+    input_dbm = finite(input_dbm, "input levels").astype(float)
+    im3_dbm = finite(im3_dbm, "IM3 levels").astype(float)
+    if input_dbm.ndim != 1 or input_dbm.shape != im3_dbm.shape:
+        raise MeasureError("input and IM3 levels differ in shape")
+    if input_dbm.size < 2:
+        raise MeasureError("a slope needs two or more runs")
+    if np.ptp(input_dbm) < 0.1:
+        raise MeasureError("the runs' input levels lie within 0.1 dB: no slope")
+    return float(np.polyfit(input_dbm, im3_dbm, 1)[0])
+
+
+def require_cubic(slope, tolerance=0.2):
+    """SLOPE itself if it lies within TOLERANCE of 3, so that an intercept read there is the cubic one."""
+    if not np.isfinite(slope) or abs(slope - 3) > tolerance:
+        raise MeasureError(f"IM3 slope {slope:.3g} is outside 3 +- {tolerance:g}: the runs are not in the cubic region")
+    return float(slope)
 
 
 def cubic_iip3_amplitude(a1, a3):

@@ -2,7 +2,8 @@ import numpy as np
 import pytest
 
 from measure import MeasureError
-from measure.tones import cubic_iip3_amplitude, dbm, fit_cubic, phasor, two_tone_iip3_dbm
+from measure.tones import (available_dbm, cubic_iip3_amplitude, dbm, fit_cubic, im3_slope, phasor, require_cubic,
+                           two_tone_iip3_dbm, two_tone_levels)
 
 
 def uneven_time(stop, step):
@@ -71,3 +72,64 @@ def test_fit_refuses_too_few_or_bad_drives():
 def test_zero_third_order_term_has_no_intercept():
     with pytest.raises(MeasureError, match="zero"):
         cubic_iip3_amplitude(10, 0)
+
+
+def two_tones(time, amplitude):
+    return amplitude * (np.cos(2 * np.pi * 29.5e9 * time) + np.cos(2 * np.pi * 30.5e9 * time))
+
+
+def test_available_power_of_an_emf():
+    assert float(available_dbm(35.57e-3)) == pytest.approx(-25.0, abs=0.01)
+    assert float(available_dbm(5.637e-3)) == pytest.approx(-41.0, abs=0.01)
+    assert float(available_dbm(2 * 35.57e-3) - available_dbm(35.57e-3)) == pytest.approx(6.0206, abs=1e-3)
+
+
+def test_two_tone_levels_keep_each_product_apart():
+    time = uneven_time(2.5e-9, 0.1e-12)
+    amplitudes = {"f1": 0.2, "f2": 0.1, "lower": 0.004, "upper": 0.001}
+    freqs = {"f1": 29.5e9, "f2": 30.5e9, "lower": 28.5e9, "upper": 31.5e9}
+    wave = sum(amplitudes[name] * np.cos(2 * np.pi * freqs[name] * time + 0.3) for name in freqs)
+    levels = two_tone_levels(time, wave, 29.5e9, 30.5e9, 0.5e-9, 2.5e-9)
+    for name, amplitude in amplitudes.items():
+        assert levels[name] == pytest.approx(float(dbm(amplitude)), abs=0.01)
+
+
+def test_slope_of_a_cubic_is_3_and_of_a_fifth_order_term_is_5():
+    time = uneven_time(2.5e-9, 0.1e-12)
+    for law, expected in ((lambda x: 10 * x - 40 * x**3, 3.0), (lambda x: 10 * x + 4e5 * x**5, 5.0)):
+        inputs, lower, upper = [], [], []
+        for amplitude in (0.02, 0.028):
+            levels = two_tone_levels(time, law(two_tones(time, amplitude)), 29.5e9, 30.5e9, 0.5e-9, 2.5e-9)
+            inputs.append(float(dbm(amplitude)))
+            lower.append(levels["lower"])
+            upper.append(levels["upper"])
+        assert im3_slope(inputs, lower) == pytest.approx(expected, abs=0.01)
+        assert im3_slope(inputs, upper) == pytest.approx(expected, abs=0.01)
+        assert im3_slope(inputs[::-1], lower[::-1]) == pytest.approx(expected, abs=0.01)
+
+
+def test_slope_from_levels():
+    assert im3_slope([-41, -38], [-89.9, -80.9]) == pytest.approx(3.0)
+    assert im3_slope([-31, -25], [-57.0, -24.0]) == pytest.approx(5.5)
+    assert im3_slope([-41, -38, -35], [-90.0, -81.0, -72.0]) == pytest.approx(3.0)
+
+
+def test_slope_refuses_missing_or_garbled_runs():
+    with pytest.raises(MeasureError, match="two or more"):
+        im3_slope([-38], [-81.0])
+    with pytest.raises(MeasureError, match="within 0.1 dB"):
+        im3_slope([-38, -38], [-81.0, -80.0])
+    with pytest.raises(MeasureError, match="shape"):
+        im3_slope([-41, -38], [-90.0])
+    with pytest.raises(MeasureError, match="NaN"):
+        im3_slope([-41, -38], [-90.0, np.nan])
+    with pytest.raises(MeasureError, match="no values"):
+        im3_slope([], [])
+
+
+def test_cubic_slope_check_holds_3_within_its_tolerance():
+    assert require_cubic(3.15) == pytest.approx(3.15)
+    assert require_cubic(2.85) == pytest.approx(2.85)
+    for slope in (3.25, 2.75, 5.5, 1.5, 6.0, -3.0, float("nan")):
+        with pytest.raises(MeasureError, match="cubic region"):
+            require_cubic(slope)

@@ -50,7 +50,7 @@ is from the schematic (with estimated wire loads), from the CI run of 2026-12-21
 (`.ci/run` on a clean clone, which calls `make test` and so `signoff run signoff/enakora.toml`). The
 phase error with mismatch is the worst of 30 fixed-seed samples at tt. The core is
 not drawn yet, so no figure is extracted, and the IIP3 and model rows wait for the
-behavioural model.
+behavioural model. The two-tone Vce row is read with -25 dBm tones per tone.
 
 | row | limit | tt | slow_cold | slow_hot | fast_cold | fast_hot |
 |---|---|---|---|---|---|---|
@@ -71,7 +71,10 @@ behavioural model.
 | noise figure, band, stretch (dB) | <= 3.5 at tt | 2.09 | | | | |
 | amplitude imbalance, stretch (dB) | <= 0.5 at tt | 0.46 | | | | |
 
-The project adds four rows of its own, from the same run.
+The project adds five rows of its own. The first four are from the same run. The
+twotone_iip3 row came later, and its figures are from
+`signoff sim signoff/enakora.toml twotone --corner CORNER`, one corner a run, on
+2026-12-21, on the schematic.
 
 | row | limit | tt | slow_cold | slow_hot | fast_cold | fast_hot |
 |---|---|---|---|---|---|---|
@@ -79,6 +82,14 @@ The project adds four rows of its own, from the same run.
 | q1_current (mA) | 4.25 to 5.75 | 4.94 | 4.79 | 4.72 | 5.01 | 5.23 |
 | bias_loop_base_margin (deg) | >= 45 | 75.2 | 72.0 | 89.4 | 57.6 | 74.8 |
 | bias_loop_cascode_margin (deg) | >= 45 | 95.6 | 95.1 | 98.1 | 94.6 | 97.4 |
+| twotone_iip3, transistors' intercept from -38 dBm tones (dBm) | >= -15 | -5.47 | -7.91 | -1.17 | -7.34 | -7.46 |
+
+The transistors' intercept is read from -41 and -38 dBm tones, where IM3 rises
+with a slope within 0.2 of 3, and the bench fails otherwise. Its lowest value,
+-7.9 dBm at slow_cold, lies about 10 dB over the -18 dBm that the IIP3 row asks
+of the model. Tones of -25 dBm read 3 to 9 dB lower, because they lie past the
+onset of IM3 near -28 dBm per tone, where the balun's pair runs out of tail current
+(Enakora design failures, section 6).
 
 The noise figure is an estimate from .noise with the quad held by a static LO,
 because ngspice has no periodic noise analysis. The two bias-loop margins come from
@@ -92,6 +103,10 @@ These two commands set up and run everything on a fresh machine, from a clone:
 make function    # the main job: the whole circuit in transient at tt
 make test        # the tests: pytest, then signoff run on every configuration in signoff/
 ```
+
+`make crossings` runs, outside CI, each block's bench and the whole circuit's ac,
+power, noise and twotone benches at the crossings of the ranges
+(crossings/crossings.toml).
 
 `.ci/run` installs what the tests use (make and patch from Debian, pytest from PyPI)
 and then calls `make test`. It passes with an empty HOME.
@@ -114,6 +129,7 @@ The project needs these tools on the machine:
 | measure/ | noise figure, mixed-mode k and mu, tone phasors and intercepts, settling and kick ringing |
 | tests/ | pytest cases with known answers; tests/cases/ holds their inputs, tests/faults/ the planted fault |
 | signoff/ | the configuration, the locked rows and corners, and the pending list |
+| crossings/ | the configuration of the crossings runs, with its own corners; CI does not run it |
 | doc/, docs/ | the design review table, what its tests showed, and the design failures |
 
 ## 5. Open items

@@ -28,9 +28,10 @@ above a diode for that reason.
 1.5 **The LNA's gain pushed Q2 over the Vce limit in the two-tone run.** With the
 damping rppd at 118 ohm the LNA gave 17.5 dB into Q3's base, and at -25 dBm per tone
 Q2's collector swing took its Vce to 1.528 V at fast_cold (twotone), over the
-1.5 V limit. The transistors' static-LO intercept there was -19.2 dBm. The rppd is
-83 ohm (LNA 15.2 dB at tt, lna_block), which gives 1.406 V and -16.5 dBm at
-fast_cold (twotone).
+1.5 V limit. The transistors' static-LO intercept read from those tones was
+-19.2 dBm. The rppd is 83 ohm (LNA 15.2 dB at tt, lna_block), which gives 1.406 V and
+-16.5 dBm at fast_cold (twotone). Both intercepts were read past the onset of
+section 6.
 
 ## 2. Balun and quad
 
@@ -84,3 +85,73 @@ fault's patch applied).
 
 4.2 **The noise bench's block map missed two coils.** The post refused the
 degeneration coils, which belonged to no block, so the map gives them to the balun.
+
+## 6. Intercept
+
+Figures marked (sweep) come from ngspice runs of a scratch copy of the whole
+circuit at tt, on the schematic, on 2026-12-21. Each run holds one static-LO copy
+for each tone level from -31 to -21 dBm in one transient, with a 0.25 ps step and
+reltol 1e-5, and reads the 0.5 to 2.5 ns window. At -38 dBm the intercept as
+designed is the twotone bench's, the altered copies' come from runs of those copies
+alone with a 0.1 ps step and reltol 1e-6, and the current and swing from a two-copy
+run with a 0.25 ps step.
+
+6.1 **The intercept was read where the circuit is no longer cubic.** The twotone
+bench took its intercept from the -25 dBm tones. There IM3 rose with a slope of 5.4
+to 5.8 and the fundamental was 0.3 dB compressed (sweep). The -25 dBm reading was
+-11.9 dBm at tt and -16.4 dBm at fast_cold, against -5.5 and -7.3 dBm from -38 dBm
+tones (twotone, each corner). The bench now reads the intercept from -41 and -38 dBm
+runs and fails unless the IM3 slope between them lies within 3 +- 0.2. The -25 dBm
+run stays for the collector stress.
+
+6.2 **The balun's pair runs out of tail current near -28 dBm per tone.** An
+emitter-coupled pair cuts one side off when its differential base swing reaches
+Itail |Ze|, with Ze the emitter impedance of one side. At tt Q5 carries 5.2 mA and
+Ze = 9.9 + 2.0 + j30.2 ohm (re at 2.6 mA, the coil's loss, 160 pH at 30 GHz), so
+the limit is 169 mV. The sweep shows Q3 pinched off at the envelope peaks.
+
+| tones (dBm) | IIP3 (dBm) | least Ic(Q3) (mA) | peak Q3-Q4 base swing (mV) |
+|---|---|---|---|
+| -38 | -5.47 | 1.90 | 53 |
+| -31 | -6.73 | 1.04 | 123 |
+| -28 | -8.20 | 0.45 | 176 |
+| -25 | -11.96 | -0.05 | 256 |
+| -21 | -14.22 | -0.16 | 433 |
+
+At -25 dBm Q3 swings from cut off to 5.54 mA, about the whole tail, and Q4 falls
+to 0.06 mA. Two altered copies move the onset with the limit, as the next table shows
+(sweep). The larger tail raises itail_t of bias_cascode from 0.57 to 0.80 mA; the
+other copy has 80 pH degeneration coils.
+
+| copy | Q5 (mA) | Itail \|Ze\| (mV) | IIP3 at -38 / -31 / -28 / -25 / -21 dBm |
+|---|---|---|---|
+| as designed | 5.2 | 169 | -5.47 / -6.73 / -8.20 / -11.96 / -14.22 |
+| larger tail | 7.1 | 223 | -4.76 / -4.12 / -3.26 / -2.93 / -10.45 |
+| 80 pH coils | 5.2 | 97 | -11.63 / -13.96 / -16.34 / -17.28 / -15.04 |
+
+In each copy Q3's least current falls to about 0.45 mA where the swing first
+exceeds the limit (-28, -25 and -31 dBm). Nothing else saturates at -25 dBm: Q1,
+Q2 and Q5 keep at least 0.82, 0.90 and 0.47 V of Vce. The LNA's output, read at
+Q3's base, gives an intercept of -3.5 dBm at -38 dBm and -6.2 dBm at -25 dBm as
+designed, but -3.4 dBm at -25 dBm with the larger tail, so its rise is Q3's base
+current stopping.
+The design is not changed. The IIP3 row binds on the model at -18 dBm, and the
+low-level intercept keeps about 10 dB over that at every corner (twotone).
+
+6.3 **A coarse time step read the low-level IM3 wrong.** At -41 dBm IM3 sits 70 to
+80 dB under the tones. With a 0.5 ps step the -41 dBm intercept read 2.4 dB low at
+tt, and at slow_hot a 0.25 ps step read it 0.2 to 0.9 dB off with reltol 1e-5 or
+1e-6 (scratch copies of the twotone deck). The low-level run takes 0.1 ps and reltol
+1e-6, which agrees with 0.05 ps and reltol 1e-7 within 0.03 dB at tt, slow_cold and
+slow_hot.
+
+6.4 **A slope check on both products failed slow_hot.** At slow_hot the upper
+product (31.5 GHz) grows with a slope of 2.29 between -41 and -38 dBm, and its
+intercept is 2.7 dBm, 3.9 dB above the lower one (twotone, slow_hot). The signal at
+Q3's base alone gives -3.5 and -3.8 dBm (scratch copy, 0.1 ps step), so the
+balun's IM3 partly cancels the LNA's, and the remainder is not yet cubic. The check
+now holds the product that sets the intercept and prints both slopes. At slow_cold
+the checked slope is 2.84, inside the band by 0.04. The intercept there rises from
+-8.41 dBm at -47 dBm through -8.32 and -8.16 dBm to -7.91 dBm at -38 dBm, with
+slopes of 2.94, 2.90 and 2.84 (scratch copies of the twotone deck at slow_cold,
+0.05 ps step, reltol 1e-7), so the -38 dBm figure reads about 0.5 dB high there.

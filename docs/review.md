@@ -26,7 +26,87 @@ The first eleven rows below are covered now; S2 waits for the drawn core.
 
 ## 2. Figures that bear on later work
 
-The twotone bench prints the transistors' static-LO intercept from the same run,
-although the IIP3 row binds on the model. It is -11.9, -11.3, -7.4, -16.5 and
--12.3 dBm, so fast_cold holds 1.5 dB over the -18 dBm limit. Supply power is
-26.1 mW at fast_cold and 25.5 mW at fast_hot, against 27 mW, which binds at tt only.
+The twotone bench reads the transistors' static-LO intercept from -41 and -38 dBm
+tones, although the IIP3 row binds on the model. The table below is from
+`signoff sim signoff/enakora.toml twotone --corner CORNER`, one corner a run, on
+2026-12-21, on the schematic. The row twotone_iip3 holds the -38 dBm intercept, and
+the bench fails unless the slope of the product that sets it lies within 3 +- 0.2.
+The -25 dBm figures come from the same bench's stress run.
+
+| figure | tt | slow_cold | slow_hot | fast_cold | fast_hot |
+|---|---|---|---|---|---|
+| intercept from -41 dBm tones (dBm) | -5.42 | -8.16 | -1.32 | -7.23 | -7.37 |
+| intercept from -38 dBm tones (dBm) | -5.47 | -7.91 | -1.17 | -7.34 | -7.46 |
+| IM3 slope, lower product 28.5 GHz | 3.04 | 2.84 | 2.90 | 3.07 | 3.06 |
+| IM3 slope, upper product 31.5 GHz | 3.06 | 2.81 | 2.29 | 3.12 | 3.10 |
+| reading from -25 dBm tones (dBm) | -11.86 | -11.29 | -7.37 | -16.43 | -12.24 |
+| peak Vce at -25 dBm (V) | 1.307 | 1.334 | 1.243 | 1.405 | 1.279 |
+
+The lower product sets the intercept at every corner. At slow_hot the upper
+product sits in a partial null between the LNA's and the balun's IM3, 3.9 dB
+above, and is printed only. The lowest intercept, -7.9 dBm at slow_cold, lies about
+10 dB over the -18 dBm limit of the model's row. At slow_cold the intercept still
+rises with level, and runs at -47 and -44 dBm read -8.41 and -8.32 dBm (scratch
+copy of the twotone deck, 0.05 ps step, reltol 1e-7), so the -38 dBm figure reads
+about 0.5 dB high there. The first cut quoted the -25 dBm reading, -16.5 dBm at
+fast_cold, as a 1.5 dB margin. Those tones lie past the onset of IM3 near -28 dBm
+per tone, where the balun's pair runs out of tail current (Enakora design failures,
+section 6).
+
+Supply power is 26.1 mW at fast_cold and 25.5 mW at fast_hot, against 27 mW, which
+binds at tt only.
+
+## 3. Crossings
+
+Each block's bench (lna_block, balun_block, bias_block) and the whole circuit's ac,
+power, noise and twotone benches were run at the crossings of the specification's
+ranges by `make crossings`, which runs
+`signoff sim -j 2 crossings/crossings.toml BENCHES --corner CORNER` one corner at a
+time, on 2026-12-21, on the schematic. The configuration is not in signoff/, so CI
+does not run it, and its rows repeat the specification's limits and the project's
+own. Its corners are these.
+
+| corner | MOS | res, cap | hbt | vdd (V) | vlo (V) | temp (C) |
+|---|---|---|---|---|---|---|
+| slow_cold | ss | wcs | wcs | 1.9 | 1.08 | -40 |
+| fast_hot_low_supply | ff | bcs | bcs | 1.9 | 1.08 | 85 |
+| slow_cold_passives_best | ss | bcs | wcs | 1.9 | 1.08 | -40 |
+| slow_hot_passives_best | ss | bcs | wcs | 1.9 | 1.08 | 85 |
+| fast_cold_passives_worst | ff | wcs | bcs | 2.1 | 1.32 | -40 |
+| fast_hot_passives_worst | ff | wcs | bcs | 2.1 | 1.32 | 85 |
+
+slow_cold is the locked corner of that name, run again with the blocks. Every row
+held at every crossing, and no block needed a change. The table below gives the
+figures in the corners' order above.
+
+| figure | limit | slow_cold | fast_hot_low_supply | slow_cold_passives_best | slow_hot_passives_best | fast_cold_passives_worst | fast_hot_passives_worst |
+|---|---|---|---|---|---|---|---|
+| differential gain, band (dB) | >= 15 | 21.98 | 21.93 | 21.09 | 19.06 | 23.25 | 22.25 |
+| noise figure, band (dB) | <= 5.0 | 1.86 | 2.19 | 1.99 | 3.33 | 1.19 | 2.03 |
+| S11, band (dB) | <= -8 | -15.00 | -13.41 | -14.41 | -12.88 | -13.77 | -14.57 |
+| phase error, band (deg) | <= 5 | 2.15 | 1.68 | 1.81 | 2.62 | 1.45 | 1.83 |
+| amplitude imbalance, band (dB) | | 0.38 | 0.41 | 0.53 | 0.68 | 0.20 | 0.28 |
+| Vce at the operating point (V) | <= 1.5 | 1.15 | 1.04 | 1.14 | 1.09 | 1.16 | 1.09 |
+| Vce in the two-tone run (V) | <= 1.5 | 1.33 | 1.23 | 1.31 | 1.22 | 1.44 | 1.31 |
+| start-up (us) | <= 10 | 2.26 | 1.72 | 1.72 | 2.30 | 1.66 | 1.78 |
+| q1_current (mA) | 4.25 to 5.75 | 4.79 | 4.98 | 4.70 | 4.65 | 5.08 | 5.21 |
+| bias_loop_base_margin (deg) | >= 45 | 72.0 | 75.7 | 73.4 | 90.1 | 50.6 | 72.0 |
+| bias_loop_cascode_margin (deg) | >= 45 | 95.1 | 98.9 | 95.8 | 99.6 | 94.0 | 96.0 |
+| twotone_iip3, from -38 dBm tones (dBm) | >= -15 | -7.91 | -7.66 | -6.69 | -3.60 | -7.01 | -6.92 |
+| IM3 slope, checked product | 3 +- 0.2 | 2.84 | 3.08 | 2.86 | 3.07 | 3.07 | 3.07 |
+| supply power (mW) | | 21.1 | 21.4 | 20.4 | 19.2 | 26.7 | 26.0 |
+| tail current Ic(Q5) (mA) | | 4.97 | 4.87 | 4.66 | 4.12 | 6.14 | 5.72 |
+| lna_block gain to Q3's base (dB) | | 15.8 | 14.2 | 14.8 | 12.2 | 18.1 | 15.7 |
+| lna_block noise figure (dB) | | 1.65 | 1.90 | 1.71 | 2.81 | 1.06 | 1.81 |
+| balun_block gain, static LO (dB) | | 6.0 | 6.4 | 6.0 | 6.2 | 4.6 | 5.4 |
+| balun_block phase error (deg) | | 2.12 | 2.06 | 1.85 | 3.10 | 1.65 | 2.52 |
+| balun_block late ringing ratio | | 0.0075 | 0.0072 | 0.0081 | 0.0104 | 0.0070 | 0.0080 |
+
+The narrowest margins are the bias_base loop's 50.6 degrees and the two-tone Vce of
+1.44 V, both at fast_cold_passives_worst, where the LNA block gives 18.1 dB. With
+low-resistance passives at slow_hot the tail runs at 4.12 mA, 21% under the
+5.19 mA of tt (`signoff sim signoff/enakora.toml power --corner tt`, the same day),
+the LNA block gives 12.2 dB, and the noise figure is 3.33 dB, the highest of the
+crossings. The amplitude imbalance, a stretch row at tt only, is 0.68 dB there. At
+fast_hot_low_supply both supplies are low, and the quad's Ron is 135 ohm against
+109 ohm at the locked fast_hot.
