@@ -29,9 +29,9 @@ blocks:
 # twotone, at the crossings of the ranges: outside CI, one corner a run
 CROSSINGS := slow_cold fast_hot_low_supply slow_cold_passives_best slow_hot_passives_best \
              fast_cold_passives_worst fast_hot_passives_worst
-crossings:
+crossings: layout
 	@status=0; for corner in $(CROSSINGS); do \
-	  signoff sim -j 2 crossings/crossings.toml lna_block balun_block bias_block ac power noise twotone \
+	  signoff sim -j 2 crossings/crossings.toml lna_block balun_block bias_block ac power noise loops twotone \
 	    --corner $$corner --out build/signoff/crossings.$$corner || status=1; \
 	done; exit $$status
 
