@@ -14,6 +14,7 @@ array set size {
     Rfeed   {0.5   9}
     Rd      {4     1}
     Cc      {18    18}
+    Cf      {1.7   1.7}
     Cb4     {30    30}
     Rb      {0.5   8}
     RL      {8     5}
@@ -22,8 +23,10 @@ array set size {
     Rr      {2     2.31}
     Cr      {20    20}
 }
+# Cf is placed and reached by one fixed corner: any size from 1.15 um
+# (MIM.f) to 3 um fits without moving anything else.
 # emitters of each npn13G2
-array set emitters {Q1 8 Q2 8 Q3 8 Q4 8 Q5 4 Qr 1}
+array set emitters {Q1 8 Q2 8 Q3 4 Q4 4 Q5 4 Qr 1}
 
 set build build/layout
 
@@ -71,6 +74,15 @@ proc cap {name kind cx cy} {
         [expr {$cx - $w / 2.0 - 0.6}]um [expr {$cy - $l / 2.0 - 0.6}]um
     magic::gencell sg13g2::cap_cmim $name w $w l $l
 }
+# a small cap by its bottom plate's lower-right corner. Magic's generator
+# stops at 2 um, and its top contact 0.2 um inside the MIM leaves no cut under
+# 1.54 um; the kit asks 1.14 um and 0.36 um round the cut (MIM.a, MIM.d).
+proc capcorner {name kind x y} {
+    lassign $::size($kind) w l
+    box [expr {$x - $w - 1.2}]um ${y}um [expr {$x - $w - 1.2}]um ${y}um
+    magic::gencell sg13g2::cap_cmim $name w $w l $l wmin 1.14 lmin 1.14 \
+        cap_surround 0
+}
 proc res {name kind cx cy} {
     lassign $::size($kind) w l
     box [expr {$cx - $w / 2.0 - 0.56}]um [expr {$cy - $l / 2.0 - 0.99}]um \
@@ -96,78 +108,84 @@ load fe_core
 # anchors
 # ---------------------------------------------------------------------------
 set yq   -3.78    ;# Q3, Q4, Q5 first-emitter row, bbox top on y = 0
-set xq    23.8    ;# Q3 and Q4 centres, mirrored
+set xq    20.4    ;# Q3 and Q4 centres, mirrored
 set xrb   12.3    ;# Rb3 and Rb4
-set xrl   39.9    ;# RLp and RLn
-set xco   47.6    ;# Cop and Con
+set xrl   36.6    ;# RLp and RLn
+set xco   48.8    ;# Cop and Con
 set yr5  -9.53
-set yqr  -15.73
-set yrr  -21.9
-set ycr  -35.4
-set ycc  -20.4
+set yqr  -16.2
+set yrr  -22.4
 set yq2  -34.38
 set yq1  -41.99
-set xl   -58.2    ;# left edge
+set xl   -59.4    ;# left edge
 set yb   -77.8    ;# bottom edge
 
 # ---------------------------------------------------------------------------
 # balun
 # ---------------------------------------------------------------------------
 npn Q5 -2.775 $yq
-npn Q3 [expr {-$xq - 6.475}] $yq
-npn Q4 [expr {$xq - 6.475}] $yq
+npn Q3 [expr {-$xq - 2.775}] $yq
+npn Q4 [expr {$xq - 2.775}] $yq
 res Rb3 Rb [expr {-$xrb}] -5.17
 res Rb4 Rb $xrb -5.17
 res RLp RL [expr {-$xrl}] $yq
 res RLn RL $xrl $yq
 cap Cop Co [expr {-$xco}] -18.6
 cap Con Co $xco -18.6
+capcorner Cf Cf -26.6 -6.8
 res R5 R5 0 $yr5
 npn Qr 0 $yqr
 res Rr Rr 0 $yrr
-cap Cr Cr 0 $ycr
-cap Cc Cc -23.8 $ycc
-cap Cb4 Cb4 26.8 -47.4
+cap Cc Cc -23.8 -20.4
+cap Cb4 Cb4 19.2 -26.8
+cap Cr Cr 14.2 -53.6
 
 # tail: Q5 collector straight to the top edge
 rect metal1 -1 -2.76 1 0
 pin tail metal1 -1 -0.4 1 0
 
 # degp, degn: emitters up to the top edge on Metal3
-pairstack 2 3 -25.2 -4.45 -22.4 -3.15
-pair metal3 -25.3 -4.45 -22.3 0
-pin degp metal3 -25.3 -0.4 -22.3 0
-pin degn metal3 22.3 -0.4 25.3 0
+pairstack 2 3 -21.8 -4.45 -19.0 -3.15
+pair metal3 -21.9 -4.45 -18.9 0
+pin degp metal3 -21.9 -0.4 -18.9 0
+pin degn metal3 18.9 -0.4 21.9 0
 
-# c3, c4: collector to the load's lower stub, then up to the output cap
-pair metal1 -34.7 -2.76 -31.2 -2.32
-pairstack 1 2 -34.7 -2.9 -33.9 -2.2
-pair metal2 -34.7 -6.8 -33.9 -2.2
-pair metal2 -36.2 -6.8 -33.9 -6.25
-pairstack 2 5 -41.4 -6.9 -40.4 -6.15
-topvia -40.9 -6.525
-topvia 40.9 -6.525
-pair metal6 -41.72 -8.8 -40.08 -5.705
+# c3, c4: collector out past the device, down on Metal2 to the load's lower
+# stub, then up to the output cap; on Q3's side the Metal2 corner takes Cf's
+# bottom plate
+pair metal1 -27.4 -2.76 -24.1 -2.32
+pairstack 1 2 -27.4 -2.9 -26.6 -2.2
+pair metal2 -27.4 -6.8 -26.6 -2.2
+pair metal2 -32.9 -6.8 -26.6 -6.25
+stack 2 5 -27.2 -6.8 -26.6 -6.2
+pairstack 2 5 -40.4 -6.9 -39.4 -6.15
+topvia -39.9 -6.525
+topvia 39.9 -6.525
+pair metal6 -40.72 -9.2 -39.08 -5.705
 
 # llp, lln: upper load stubs to the top edge
-pair metal2 -41.4 -1.225 -38.4 0
-pin llp metal2 -41.4 -0.4 -38.4 0
-pin lln metal2 38.4 -0.4 41.4 0
+pair metal2 -38.1 -1.225 -35.1 0
+pin llp metal2 -38.1 -0.4 -35.1 0
+pin lln metal2 35.1 -0.4 38.1 0
 
 # outp, outn: output cap bottom plates at the side edges
 pin outp metal5 $xl -19.6 [expr {$xl + 0.6}] -17.6
 pin outn metal5 [expr {-$xl - 0.6}] -19.6 [expr {-$xl}] -17.6
 
 # b3, b4: base down to Metal5, a Metal5 bar to the feed's lower stub
-pair metal1 -25.0 -7.0 -22.6 -4.8
-pairstack 1 5 -25.0 -6.9 -22.6 -5.6
-pair metal5 -25.0 -10.35 -22.6 -5.6
-pair metal5 -25.0 -10.35 -12.0 -9.1
+pair metal1 -21.6 -6.9 -19.2 -4.8
+pairstack 1 5 -21.6 -6.9 -19.2 -5.6
+pair metal5 -21.6 -10.35 -19.2 -5.6
+pair metal5 -21.6 -10.35 -12.0 -9.1
 pairstack 2 5 -12.6 -9.7 -12.0 -9.1
-# Cc's bottom plate joins b3; Cb4's top plate reaches b4 on TopMetal1
-rect metal5 -25.0 -10.8 -22.6 -10.35
-topvia 14.0 -9.9
-rect metal6 13.18 -32.6 14.82 -9.08
+# b3 into Cc's bottom plate, and left onto the corner of Cf's top plate
+rect metal5 -21.6 -10.8 -19.2 -10.35
+rect metal5 -26.3 -6.0 -21.6 -4.8
+topvia -25.6 -5.18
+rect metal6 -28.6 -6.2 -24.78 -4.36
+# b4 up to Cb4's top plate, just below the bar
+topvia 20.4 -9.9
+rect metal6 19.58 -12.4 21.22 -9.08
 
 # vbb: upper feed stubs joined on Metal4 along the top edge
 pairstack 2 4 -12.6 -1.2 -12.0 -0.6
@@ -177,36 +195,55 @@ pin vbb metal4 7.0 -0.4 8.0 0
 # e5: Q5 emitter Metal2 down to R5's upper stub
 rect metal2 -3.7 -8.725 3.7 -3.01
 
-# itail: Q5 base, Qr collector and base, Cr top plate, top edge pin
+# itail: Q5 base, Qr collector and base, a Metal3 run down to Cr's top plate
 rect metal1 -5.5 -5.04 -3.75 -4.8
 stack 1 3 -5.5 -5.45 -4.7 -4.75
-rect metal3 -5.5 -23.9 -4.7 0
+rect metal3 -5.5 -45.1 -4.7 0
 pin itail metal3 -5.5 -0.4 -4.7 0
 rect metal1 -2.3 [expr {$yqr + 1.01}] -0.925 [expr {$yqr + 1.25}]
 rect metal1 -2.3 [expr {$yqr - 1.26}] -0.975 [expr {$yqr - 1.02}]
 rect metal1 -2.3 [expr {$yqr - 1.26}] -1.7 [expr {$yqr + 1.25}]
-stack 1 3 -2.3 -16.0 -1.7 -15.2
-rect metal3 -5.5 -16.0 -1.7 -15.2
-stack 3 5 -5.5 -23.9 -4.7 -23.1
-topvia -5.1 -23.5
-rect metal6 -5.92 -25.6 -4.28 -22.68
+stack 1 3 -2.3 [expr {$yqr - 0.27}] -1.7 [expr {$yqr + 0.53}]
+rect metal3 -5.5 [expr {$yqr - 0.27}] -1.7 [expr {$yqr + 0.53}]
+stack 3 5 -5.5 -45.1 -4.7 -44.3
+topvia -5.1 -44.7
+rect metal6 -5.92 -45.52 5.0 -43.88
 
 # er: Qr emitter Metal2 down to Rr's upper stub
 rect metal2 -0.925 [expr {$yrr + [stub Rr]}] 0.925 [expr {$yqr + 0.77}]
 
-# gnd: R5 and Rr lower stubs tied to their rings, Metal4 strap to Cr
-rect metal1 2.0 -11.35 6.0 -10.375
-stack 2 4 2.0 -10.75 6.0 -10.3
-rect metal1 -0.5 -24.125 0.5 -23.15
-rect metal2 0.93 -23.48 3.0 -23.11
-stack 2 4 2.0 -23.6 3.0 -23.0
-rect metal4 2.0 -24.8 6.0 -10.3
-stack 4 5 2.0 -24.8 6.0 -24.0
-# Rb3 and Rb4 rings to R5's ring
+# ---------------------------------------------------------------------------
+# gnd: one bus of wide straps
+# ---------------------------------------------------------------------------
+# Metal1 under Q3 and Q4 from the load rings to the feed rings, then one
+# Metal1 and Metal4 strap under R5; Metal3 is left open for itail
+pair metal1 -37.3 -10.19 -13.03 -7.19
+pair metal1 -14.0 -14.19 -13.03 -7.19
+rect metal1 -14.0 -14.19 14.0 -11.19
+rect metal4 -14.0 -14.19 14.0 -11.19
+stack 1 4 -14.0 -14.19 -6.0 -11.19
+stack 1 4 -4.2 -14.19 14.0 -11.19
+# Rb3 and Rb4 rings to R5's ring, R5's lower stub to the strap
 pair metal1 -11.57 -9.8 -10.48 -9.0
-# Cr, Cdec and Cb4 bottom plates joined
-rect metal5 -10.6 -46.6 2.8 -46.0
-rect metal5 10.6 -46.0 11.2 -31.8
+rect metal1 -6.0 -11.35 6.0 -10.375
+# Cb4's bottom plate onto the strap, and onto Cr's; Cr's onto Cdec's
+stack 4 5 3.6 -11.8 14.0 -11.2
+rect metal5 3.6 -43.0 24.8 -42.4
+rect metal5 2.8 -63.0 3.6 -47.0
+# Rr's lower stub and ring to Cb4's bottom plate
+rect metal1 -0.5 [expr {$yrr - 2.225}] 4.2 [expr {$yrr - 1.25}]
+rect metal1 1.48 [expr {$yrr - 2.225}] 4.2 [expr {$yrr + 2.225}]
+stack 1 5 3.6 [expr {$yrr - 2.2}] 4.2 [expr {$yrr + 2.2}]
+# shields between the output caps' top plates and those of Cc and Cb4:
+# TopMetal1 on a Metal5 strip, fed from the ring straps and Cb4's plate
+pair metal6 35.68 -29.4 37.32 -9.6
+pair metal5 35.2 -29.4 37.5 -7.3
+rect metal5 34.8 -29.4 35.2 -11.2
+pairstack 1 5 35.4 -10.1 37.3 -7.3
+foreach y {-12.0 -19.0 -26.0} {
+    topvia -36.5 $y
+    topvia 36.5 $y
+}
 
 # ---------------------------------------------------------------------------
 # LNA
@@ -225,21 +262,22 @@ foreach x {-29.0 -23.8 -18.6} {
     rect metal2 [expr {$x - 0.6}] -40.97 [expr {$x + 0.6}] -34.4
 }
 
-# c2: Q2 collector up to Cc's top plate, left to Rd and the edge
+# c2: Q2 collector up to Cc's top plate, left to Rd's lower stub and the edge
 rect metal1 -25.0 -33.36 -22.6 -31.3
 stack 1 5 -25.0 -32.3 -22.6 -31.3
 topvia -23.8 -31.8
 rect metal6 -24.62 -32.62 -22.98 -29.2
 rect metal1 -34.7 -33.36 -31.2 -32.92
-stack 1 3 -34.7 -33.5 -33.9 -32.8
-rect metal2 -36.2 -33.3 -33.9 -32.9
-rect metal3 $xl -33.5 -33.9 -32.8
-pin c2 metal3 $xl -33.5 [expr {$xl + 0.5}] -32.8
+rect metal1 -34.7 -35.1 -33.9 -32.92
+stack 1 3 -34.7 -35.1 -33.9 -34.3
+rect metal2 -36.2 -34.8 -33.9 -34.4
+rect metal3 $xl -35.1 -33.9 -34.3
+pin c2 metal3 $xl -35.1 [expr {$xl + 0.5}] -34.3
 
-# vcc: Rd lower stub to the left edge
-stack 2 3 -38.2 -34.9 -37.6 -34.3
-rect metal3 $xl -35.1 -37.6 -34.3
-pin vcc metal3 $xl -35.1 [expr {$xl + 0.5}] -34.3
+# vcc: Rd upper stub to the left edge, its line between c2's and Cop
+stack 2 3 -38.2 -33.4 -37.6 -32.8
+rect metal3 $xl -33.5 -37.6 -32.8
+pin vcc metal3 $xl -33.5 [expr {$xl + 0.5}] -32.8
 
 # vcas: Q2 base to Cdec's top plate, pin at the bottom edge
 rect metal1 -16.35 -35.64 -14.2 -35.4
@@ -279,8 +317,16 @@ rect metal6 $xl -62.0 [expr {$xl + 0.8}] -60.0
 pin rfin metal6 $xl -62.0 [expr {$xl + 0.5}] -60.0
 pin lb_in metal5 $xl -52.0 [expr {$xl + 0.5}] -50.0
 
-# gnd: Cdec's bottom plate at the bottom edge
-pin gnd metal5 -25.0 $yb -20.0 [expr {$yb + 0.5}]
+# gnd: Rd's ring down the left of Cex and round Rfeed's ring, on Metal1 and
+# Metal2, into Cdec's bottom plate; the pin on that plate's bottom edge
+stack 1 2 -42.3 -36.2 -35.26 -35.26
+stack 1 2 -42.3 -46.9 -40.3 -35.7
+stack 1 2 -42.3 -46.9 -30.73 -45.9
+rect metal1 -32.7 -58.2 -30.73 -45.9
+rect metal1 -32.7 -58.2 -25.0 -57.01
+rect metal1 -29.27 -58.2 -25.0 -47.5
+stack 1 5 -29.2 -57.5 -27.8 -47.5
+pin gnd metal5 -10.0 $yb 2.0 [expr {$yb + 0.5}]
 
 # ---------------------------------------------------------------------------
 # write

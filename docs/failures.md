@@ -156,3 +156,51 @@ were placed at the stub height of the 9 um Rfeed, which left 0.133 um2 stubs and
 two bottom plates, outp to b3 was 1.58 fF against 0.06 fF for outn to b4
 (signoff extract signoff/core.toml fe_core, extracted, 2026-12-21). Cop and Con
 moved out by 3 um: 0.27 fF.
+
+6.4 **Ground reached several rings only through the substrate.** The guard rings
+of RLp, RLn, Rd and Rfeed had no metal to gnd, and Cdec's, Cb4's and Cr's
+bottom plates met on a 0.6 um Metal5 strap. A ground bus now joins every ring,
+every grounded plate, R5's and Rr's lower stubs and a 12 um gnd pin: 3 um Metal1
+under Q3 and Q4 and under R5, Metal1 with Metal2 or Metal4 elsewhere, and one
+Metal5 sheet of the three plates. The straps under Q3 and Q4 add 0.49 fF to
+b3, 0.35 fF to b4, and 0.17 and 0.16 fF to c3 and c4 (signoff extract
+signoff/core.toml fe_core with and without them, extracted, 2026-12-21).
+
+6.5 **b4 reached Cb4 by a 23 um TopMetal1 run.** b4 had 13.9 fF against 10.6 fF
+on b3 (signoff extract signoff/core.toml fe_core, extracted, 2026-12-21, Q3 and
+Q4 at Nx=8). Cb4 moved up beside Q4, just below b4's bar, which leaves 3.3 um of
+TopMetal1: b4 12.80 fF and b3 11.55 fF (same run, extracted, 2026-12-21). b4's
+figure holds Cb4's own 30 um top plate and its neighbours, 1.26 fF of it to Cr's
+plate on itail. A 20 um Cb4 drawn in its place read 8.63 fF (signoff run
+signoff/core.toml --only pex, extracted, 2026-12-21).
+
+6.6 **Magic drew Cf at 2 um and shorted b3 to c3.** Magic's cap_cmim generator
+has a 2 um minimum and drew the 1.7 um Cf at 2 um without an error. Its bottom
+plate then reached b3's Metal5, 0.3 um away (signoff run signoff/core.toml
+--only lvs, 2026-12-21: 8 cap_cmim in the layout, 9 in the schematic, b3 and c3
+one net). The generator is now given the kit's 1.14 um minimum.
+
+6.7 **A small Cf had no top contact.** Magic draws the top contact 0.2 um inside
+the MIM, so no Vmim fits under 1.54 um. From 1.15 to 1.45 um, Cf's top plate
+floated (signoff run signoff/core.toml --only lvs, 2026-12-21). With
+cap_surround 0, the cut keeps the kit's 0.36 um of MIM around it (MIM.d). 1.14 um
+itself fails MIM.f (1.2996 um2, under 1.30 um2). Every size from 1.15 to 3.0 um
+then passed DRC, and LVS differed only in Cf's size (signoff run
+signoff/core.toml --only drc,lvs, Cf edited in the size table, 2026-12-21).
+
+6.8 **TopMetal1 at Cf's plate was too narrow.** A TopMetal1 bar that ended partway
+along the plate failed TM1.a. So did one whose corner lay 1.62 um from the
+plate's corner, measured diagonally (signoff run signoff/core.toml --only drc,
+2026-12-21). The bar's bottom edge now lies on the MIM's fixed bottom edge, and
+its left end lies past the widest small plate.
+
+6.9 **The top plates of Cb4 and Cc faced those of the output caps.** With Cb4
+beside Con, b4 to c4 was 0.66 fF. That is wired collector-base capacitance on
+Q4, which works against Cf. c2 to c3 was 0.50 fF (signoff extract
+signoff/core.toml fe_core, extracted, 2026-12-21). Mirrored grounded TopMetal1
+shields on Metal5 strips now stand between them: b4 to c4 0.10 fF and c2 to c3
+0.04 fF. c3 and c4 each gain about 1.5 fF to gnd and 1 fF in total (same run).
+
+6.10 **c2's pin line ran under Cop's lower edge.** c2 to outp was 0.14 fF (signoff
+extract signoff/core.toml fe_core, extracted, 2026-12-21). Rd is turned over so
+that vcc's line runs between them: 0.025 fF (same run).
