@@ -20,7 +20,7 @@ xq4    c4    b4    degn gnd npn13G2 Nx=4            $ matched to Q3
 * phase balance
 * A MIM feed from Q3's base to its collector stands in for the C_bc removed above
 * and centres the phase error, with the MIM's 1% matching in place of the junction's 10%.
-xcf    b3    c3    cap_cmim w=1.7u l=1.7u           $ 4.6 fF: nominal phase error -1.0 to +1.1 deg over the corners
+xcf    b3    c3    cap_cmim w=1.15u l=1.15u         $ least MIM.f allows: with its extracted wiring the error is 0.6 to 1.3 deg over the corners
 
 * collector loads
 xrlp   llp   c3    gnd rppd w=8u l=5u b=0           $ 170 ohm: 0.47 V at 2.75 mA, 0.34 mA/um

@@ -14,7 +14,7 @@ array set size {
     Rfeed   {0.5   9}
     Rd      {4     1}
     Cc      {18    18}
-    Cf      {1.7   1.7}
+    Cf      {1.15  1.15}
     Cb4     {30    30}
     Rb      {0.5   8}
     RL      {8     5}
