@@ -141,6 +141,32 @@ balun's share from 7.8% to 11.8% (noise). Q2's two-tone Vce at fast_cold rose fr
 1.405 to 1.422 V (twotone), and Q5's operating Vce at tt fell from 0.595 to 0.565 V
 (power). All runs are of 2026-12-21.
 
+5.3 **Cf tuned on the schematic overshot on the extraction.** With the drawn core
+and Cf at 1.7 um, the nominal error at tt was 3.35 deg and the worst of the 30
+samples 5.61 deg (ac, tt, extracted, 2026-12-21), because the extraction adds about
+0.5 fF of wiring from b3 to c3 and other small feeds that the schematic's wire
+loads did not have. The phase moves about 1 deg per fF of feed. Cf is 1.15 um, the
+least MIM area that the rules allow (MIM.f), which gives 1.08 deg nominal, 3.18 deg
+at worst and 3.63 deg for mean plus three sigma at tt, and 3.27 and 3.42 deg at
+slow_hot (ac, extracted, 2026-12-21). Sizes of 1.3 and 1.5 um gave 1.62 and
+2.43 deg nominal.
+
+5.4 **Open: one bias draw in 300 stalls both loops at slow_hot.** Runs of the ac
+deck over 300 seeds at slow_hot (schematic, before the core was drawn) held one
+sample with Q1 at 9 mA, the tail at 0.32 mA, 11.1 dB of gain and 8.6 deg of
+phase error. Its reference diode Qa drew about -3 sigma of area. The Nx=8 pair
+showed the same sample (14.3 dB). The likely cause is that every unit copy then
+carries more current, so the reference drop across rref takes the bias_base pair
+out of headroom at 1.9 V, but that is not yet shown by a run. The mismatch rows bind
+at tt, where none of the 30 samples is affected.
+
+5.5 **Open: Q1's current spreads wide under mismatch.** Over the 30 samples at tt,
+Ic(Q1) spans 3.35 to 6.50 mA (ac deck with a current probe, schematic, before the
+core was drawn), because Q1 and Qref each draw their own area. The q1_current row
+holds the nominal at every corner, and no row judges the samples. S11 follows
+Q1's draw most: the -9.9 dB sample of the first cut had Q1 at 0.82 of its area and
+Ic(Q1) at 2.99 mA, which moved the input resonance up (36.7 - j13.8 ohm at 30 GHz).
+
 ## 6. Layout
 
 6.1 **LVS refused the schematic's wire loads.** The cparasitic lines of lna_core
