@@ -20,8 +20,8 @@ trimmed.
       |             |               |                 |
 rfin -[Cin]-[Lb]-+  Q2 (cascode)    Q3 --+       +--- Q4
       DC block   |  |  base vcas    |    |       |    | base: feed + cmim to gnd
-                 +-Q1 (CE)-[Cc]-+---+  [Ldp]   [Ldn]  |
-        [Cex] B-E   |         feed from vbb   +---+---+--[Co]x2-> outp, outn
+                 +-Q1 (CE)-[Cc]-+---+  [Ldp]   [Ldn]  |    [Cf] Q3 base to
+        [Cex] B-E   |         feed from vbb   +---+---+--[Co]x2-> outp, outn   collector
                    [Le]                       Q5 tail (npn mirror,        |
                     |                          reference in the core)     v
                    gnd                                      mixer_quad: lv NMOS,
@@ -30,70 +30,99 @@ rfin -[Cin]-[Lb]-+  Q2 (cascode)    Q3 --+       +--- Q4
  iaux -> bias_cascode: vcas, vbb, tail reference itail; cap_cmim decoupling
 ```
 
-The cells are hand-written SPICE in cells/, one block a file.
+The cells are hand-written SPICE in cells/, one block a file. fe_core is drawn in
+Magic by layout/fe_core.tcl from the kit's devices, and every bench simulates its
+extraction.
 
 | cell | holds |
 |---|---|
 | lna_core | Q1 and Q2 (Nx=8 each), Cex, Cin, rppd base feed Rfeed, cascode decoupling, load damping Rd |
-| balun_core | Q3 and Q4 (Nx=4) with a cap_cmim phase trim from Q3's base to its collector, Q5 tail mirror and its reference, rppd loads and base feeds, Cc, Co |
-| fe_core | the core to be drawn: lna_core and balun_core |
+| balun_core | Q3 and Q4 (Nx=4), a 1.15 um cap_cmim Cf from Q3's base to its collector that balances the phase, Q5 tail mirror and its reference, rppd loads and base feeds, Cc, Co |
+| fe_core | the drawn core: lna_core and balun_core |
 | bias_base | Qref at Q1's current density with its ballast, held by an NMOS error loop; unit current out |
 | bias_cascode | vcas and vbb from one rppd chain, tail reference current from an NMOS loop |
 | coil | lumped coil, Q of 15 at 30 GHz |
-| enakora | the IP: fe_core, seven coils, both bias blocks, 15 pH from the core's ground to ground |
+| enakora | the IP: enakora_body with both bias loops closed |
+| enakora_body | fe_core, seven coils, both bias blocks, 15 pH from the core's ground to ground; each bias loop's break brought out as two ports |
 | mixer_quad | the load: four sg13_lv_nmos switches with rppd and cap_cmim IF loads |
+
+The drawn core measures 118.8 by 77.8 um (9243 um2). Its layout is shown below
+(`make layout-png`).
+
+![fe_core layout](doc/fe_core_layout.png)
 
 ## 2. Results
 
-The table below gives each row of the specification at every corner. Every figure
-is from the schematic (with estimated wire loads), from the CI run of 2026-12-21
-(`.ci/run` on a clean clone, which calls `make test` and so `signoff run signoff/enakora.toml`). The
-phase error with mismatch is the worst of 30 fixed-seed samples at tt. The core is
-not drawn yet, so no figure is extracted, and the IIP3 and model rows wait for the
-behavioural model. The two-tone Vce row is read with -25 dBm tones per tone.
+The tables below give each row of the specification at every corner, from the CI
+run of 2026-12-21 (`.ci/run` on a clean clone with an empty HOME, which calls
+`make test`, so `signoff run` on signoff/core.toml and signoff/enakora.toml). Every
+figure is on the extracted core: fe_core is Magic's C-only extraction of the drawn
+layout, while the bias blocks, coils and quad are schematics. signoff/core.toml
+passes (DRC clean, LVS matched, the noise figure met at every corner, the layout
+fault caught). The phase error with mismatch is the worst of 30 fixed-seed samples
+at tt. The IIP3 and model rows wait for the behavioural model.
 
 | row | limit | tt | slow_cold | slow_hot | fast_cold | fast_hot |
 |---|---|---|---|---|---|---|
-| function, transient gain at 30 GHz (dB) | >= 15 | 23.23 | 23.93 | 21.74 | 24.53 | 23.16 |
-| differential gain, band (dB) | >= 15 | 21.20 | 21.97 | 19.99 | 22.27 | 21.33 |
-| noise figure, band (dB) | <= 5.0 | 2.09 | 1.86 | 3.12 | 1.29 | 2.18 |
-| S11, band (dB) | <= -8 | -14.90 | -15.01 | -11.52 | -12.39 | -13.53 |
-| phase error, band (deg) | <= 5 | 1.67 | 1.90 | 3.02 | 1.15 | 1.32 |
-| phase error, mismatch (deg) | <= 5 | 4.43 | | | | |
-| Rollett k, 1 to 60 GHz | > 1 | 377 | 275 | 287 | 517 | 483 |
-| mu, 1 to 60 GHz | > 1 | 1.92 | 1.89 | 1.83 | 1.99 | 1.88 |
-| supply power (mW) | <= 27 at tt | 23.12 | | | | |
+| function, transient gain at 30 GHz (dB) | >= 15 | 23.30 | 24.12 | 21.93 | 24.56 | 23.15 |
+| differential gain, band (dB) | >= 15 | 21.29 | 22.17 | 20.23 | 22.32 | 21.35 |
+| noise figure, band (dB) | <= 5.0 | 2.22 | 1.99 | 3.31 | 1.36 | 2.32 |
+| S11, band (dB) | <= -8 | -13.89 | -14.18 | -12.17 | -11.79 | -12.67 |
+| phase error, band (deg) | <= 5 | 1.08 | 1.31 | 0.59 | 0.96 | 1.11 |
+| phase error, mismatch (deg) | <= 5 | 3.18 | | | | |
+| Rollett k, 1 to 60 GHz | > 1 | 448 | 317 | 330 | 604 | 561 |
+| mu, 1 to 60 GHz | > 1 | 1.94 | 1.91 | 1.84 | 2.01 | 1.90 |
+| supply power (mW) | <= 27 at tt | 23.10 | | | | |
 | Vce at the operating point (V) | <= 1.5 | 1.12 | 1.15 | 1.10 | 1.21 | 1.18 |
-| Vce in the two-tone run (V) | <= 1.5 | 1.31 | 1.33 | 1.24 | 1.41 | 1.28 |
-| start-up (us) | <= 10 | 1.75 | 2.26 | 2.99 | 1.35 | 1.44 |
+| Vce in the two-tone run (V) | <= 1.5 | 1.33 | 1.36 | 1.26 | 1.43 | 1.30 |
+| start-up (us) | <= 10 | 1.75 | 2.26 | 3.01 | 1.35 | 1.44 |
 | IIP3 on the model (dBm) | >= -18 | open | open | open | open | open |
 | model gain against extracted (dB) | <= 1.0 | open | open | open | open | open |
-| noise figure, band, stretch (dB) | <= 3.5 at tt | 2.09 | | | | |
-| amplitude imbalance, stretch (dB) | <= 0.5 at tt | 0.46 | | | | |
+| noise figure, band, stretch (dB) | <= 3.5 at tt | 2.22 | | | | |
+| amplitude imbalance, stretch (dB) | <= 0.5 at tt | 0.22 | | | | |
 
-The project adds five rows of its own. The first four are from the same run. The
-twotone_iip3 row came later, and its figures are from
-`signoff sim signoff/enakora.toml twotone --corner CORNER`, one corner a run, on
-2026-12-21, on the schematic.
+The project adds rows of its own, from the same run.
 
 | row | limit | tt | slow_cold | slow_hot | fast_cold | fast_hot |
 |---|---|---|---|---|---|---|
-| stability_kick, late ringing over first response | <= 0.1 | 0.0078 | 0.0107 | 0.0117 | 0.0108 | 0.0094 |
+| phase_error_3sigma, mean + 3 sigma of 30 samples (deg) | <= 5 at tt | 3.63 | | | | |
+| phase_error_3sigma_slow_hot, stretch (deg) | <= 5 | | | 3.42 | | |
+| twotone_iip3, transistors' intercept from -38 dBm tones (dBm) | >= -15 | -5.82 | -8.18 | -1.59 | -7.72 | -7.94 |
+| stability_kick, late ringing over first response | <= 0.1 | 0.0081 | 0.0109 | 0.0119 | 0.0095 | 0.0094 |
 | q1_current (mA) | 4.25 to 5.75 | 4.94 | 4.79 | 4.72 | 5.01 | 5.23 |
-| bias_loop_base_margin (deg) | >= 45 | 75.2 | 72.0 | 89.4 | 57.6 | 74.8 |
-| bias_loop_cascode_margin (deg) | >= 45 | 95.6 | 95.1 | 98.1 | 94.6 | 97.4 |
-| twotone_iip3, transistors' intercept from -38 dBm tones (dBm) | >= -15 | -5.47 | -7.91 | -1.17 | -7.34 | -7.46 |
+| bias_loop_base_margin, inside the whole circuit (deg) | >= 45 | 72.9 | 69.8 | 89.1 | 53.2 | 71.7 |
+| bias_loop_cascode_margin, inside the whole circuit (deg) | >= 45 | 101.3 | 107.9 | 108.2 | 97.9 | 103.3 |
+| core_extracted, fe_core ran as Magic's extraction | = 1 | 1 | 1 | 1 | 1 | 1 |
+| tail_wire, extracted wiring on the balun's tail (fF) | <= 6 | 1.66 | 1.66 | 1.66 | 1.66 | 1.66 |
+
+The same 30 mismatch samples at tt spread as the next table gives (the ac bench's
+samples in the same run; sigma is the sample standard deviation).
+
+| figure | least | greatest | mean | sigma |
+|---|---|---|---|---|
+| phase error, band (deg) | 0.22 | 3.18 | 1.35 | 0.76 |
+| differential gain, band (dB) | 20.51 | 22.19 | 21.27 | 0.39 |
+| S11, band (dB) | -16.35 | -10.74 | -13.63 | 1.57 |
+| amplitude imbalance, band (dB) | 0.02 | 0.40 | 0.20 | 0.10 |
+
+The kit draws one area factor for each npn13G2, with a sigma of 10% whatever its
+size. Q3's collector-base capacitance follows it and set the phase spread, so the
+pair is Nx=4 (Enakora design failures, section 5). S11 moves with Q1's own draw
+and with the draws of the bias_base mirror that set Q1's current: a small Q1 at a
+low current moves the input resonance up and leaves the input capacitive (5.5).
 
 The transistors' intercept is read from -41 and -38 dBm tones, where IM3 rises
 with a slope within 0.2 of 3, and the bench fails otherwise. Its lowest value,
--7.9 dBm at slow_cold, lies about 10 dB over the -18 dBm that the IIP3 row asks
-of the model. Tones of -25 dBm read 3 to 9 dB lower, because they lie past the
-onset of IM3 near -28 dBm per tone, where the balun's pair runs out of tail current
-(Enakora design failures, section 6).
+-8.2 dBm at slow_cold, lies about 10 dB over the -18 dBm that the IIP3 row asks of
+the model. At slow_cold the checked slope is 2.83, near the edge of its window.
+Tones of -25 dBm read 4 to 9 dB lower, because they lie past the onset of IM3 near
+-28 dBm per tone, where the balun's pair runs out of tail current (Enakora design
+failures, section 7). The -25 dBm run sets the two-tone Vce row.
 
 The noise figure is an estimate from .noise with the quad held by a static LO,
-because ngspice has no periodic noise analysis. The two bias-loop margins come from
-the bias block bench, with stand-in loads in place of the LNA and balun.
+because ngspice has no periodic noise analysis. The two bias-loop margins are taken
+with each loop opened inside the whole circuit (benches/loops.sp). The crossings of
+the ranges are recorded in the review findings (Enakora review findings, section 3).
 
 ## 3. Getting started
 
@@ -101,15 +130,19 @@ These two commands set up and run everything on a fresh machine, from a clone:
 
 ```
 make function    # the main job: the whole circuit in transient at tt
-make test        # the tests: pytest, then signoff run on every configuration in signoff/
+make test        # the tests: pytest, the core's layout, then signoff run on every configuration in signoff/
 ```
 
+`make layout` draws fe_core into build/layout/fe_core.gds (the kit's npn13G2
+PCells, Magic, then EXTBlock on the rppd cells), and `make test` runs it first,
+since no GDS is committed. `make layout-png` redraws the picture above.
 `make crossings` runs, outside CI, each block's bench and the whole circuit's ac,
-power, noise and twotone benches at the crossings of the ranges
+power, noise, loops and twotone benches at the crossings of the ranges
 (crossings/crossings.toml).
 
 `.ci/run` installs what the tests use (make and patch from Debian, pytest from PyPI)
-and then calls `make test`. It passes with an empty HOME.
+and then calls `make test`. It passes with an empty HOME, and took 66 s on
+2026-12-21.
 
 The project needs these tools on the machine:
 
@@ -117,7 +150,9 @@ The project needs these tools on the machine:
 |---|---|
 | signoff | the project's sign-off: it runs the benches at every corner and judges each row. Its last line is the verdict, and only SIGNOFF PASS is signed off. |
 | ngspice 45 | every bench, with the kit's OSDI models |
-| IHP SG13G2 kit under $PDK_ROOT | device models |
+| Magic 8.3 | draws fe_core from the kit's generators |
+| KLayout's Python module ($PYTHON_EXE) | the kit's npn13G2 PCells, EXTBlock on the rppd cells, the layout picture |
+| IHP SG13G2 kit under $PDK_ROOT | device models, generators and rule decks |
 | Python 3 with NumPy and pytest | the measurement code and its tests |
 
 ## 4. Repository
@@ -125,16 +160,18 @@ The project needs these tools on the machine:
 | folder | contents |
 |---|---|
 | cells/ | the circuit, one block a file |
-| benches/ | ngspice decks (ac, noise, stability, power, twotone, function), their post scripts, and block benches in blocks/ |
-| measure/ | noise figure, mixed-mode k and mu, tone phasors and intercepts, settling and kick ringing |
-| tests/ | pytest cases with known answers; tests/cases/ holds their inputs, tests/faults/ the planted fault |
-| signoff/ | the configuration, the locked rows and corners, and the pending list |
+| layout/ | the Magic script that draws fe_core and its three helpers |
+| benches/ | ngspice decks (ac, noise, stability, power, loops, twotone, function), their post scripts, and block benches in blocks/ |
+| measure/ | noise figure, mixed-mode k and mu, tone phasors, intercepts and slopes, settling, kick ringing, and the reader of the netlist that ran |
+| tests/ | pytest cases with known answers; tests/cases/ holds their inputs, tests/faults/ the planted faults |
+| signoff/ | the two configurations, the locked rows and corners, and the pending list |
 | crossings/ | the configuration of the crossings runs, with its own corners; CI does not run it |
-| doc/, docs/ | the design review table, what its tests showed, and the design failures |
+| doc/, docs/ | the design review table, what its tests showed, the design failures, the layout picture |
 
 ## 5. Open items
 
-signoff/pending lists what is not met or not built yet, and CI prints it. The
-drawn and extracted core, the behavioural model with the IIP3 and agreement rows,
-the two-tone record, the layout fault, the model-moving circuit fault and the
-datasheet come next.
+signoff/pending lists what is not built yet, and CI prints it: the behavioural
+model with the IIP3 and agreement rows, the two-tone record, the model-moving
+circuit fault and the datasheet. Two mismatch findings stay open (Enakora design
+failures, 5.4 and 5.5): one bias draw in 300 stalls both loops at slow_hot, and
+Q1's current spreads wide over the samples, which no row judges.

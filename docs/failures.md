@@ -164,8 +164,12 @@ at tt, where none of the 30 samples is affected.
 Ic(Q1) spans 3.35 to 6.50 mA (ac deck with a current probe, schematic, before the
 core was drawn), because Q1 and Qref each draw their own area. The q1_current row
 holds the nominal at every corner, and no row judges the samples. S11 follows
-Q1's draw most: the -9.9 dB sample of the first cut had Q1 at 0.82 of its area and
-Ic(Q1) at 2.99 mA, which moved the input resonance up (36.7 - j13.8 ohm at 30 GHz).
+Q1's draw most. With one device or pair drawn at a time over the same 30 seeds, S11
+at its worst over the band had a sigma of 1.27 dB for Q1 alone, 0.88 dB for the
+reference pair Qa and Qb, 0.40 dB for Qref and 0.006 dB for Q3 and Q4 (ac, tt,
+schematic). The -9.9 dB sample of the first cut had Q1 at 0.82 of its area and Qa
+at 1.33, so Ic(Q1) fell to 2.99 mA and the input resonance moved up (36.7 - j13.8
+ohm at 30 GHz against 40.3 - j2.7 ohm nominal).
 
 ## 6. Layout
 
