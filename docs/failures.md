@@ -1,8 +1,8 @@
 # Enakora design failures
 
 Each failure met while designing, with its cause and its fix. Figures come from
-`signoff sim` runs of the named bench at the named corner, on the schematic,
-on 2026-12-21.
+`signoff sim` runs of the named bench at the named corner on 2026-12-21, on the
+schematic unless a note says the core was extracted.
 
 ## 1. LNA
 
