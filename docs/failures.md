@@ -117,7 +117,7 @@ current, C_be, substrate capacitance and resistances moved it by 0.3 deg or less
 each. Q3's C_bc feeds the LNA output straight into c3 in quadrature with the signal
 current. On Q4's side, 1.5 fF more at c4 moved the error by +1.0 deg.
 
-5.2 **Q3 and Q4 are Nx=4, and a MIM capacitor trims the phase.** Halving Nx halves
+5.2 **Q3 and Q4 are Nx=4, and a MIM capacitor balances the phase.** Halving Nx halves
 C_bc and its spread, but alone it moved the nominal error at tt from 1.90 to 4.65 deg,
 because Q3's C_bc had cancelled part of the tail's error. A 1.7 um cap_cmim (4.6 fF)
 from Q3's base to its collector gives that feed back, with the kit's 1% MIM matching.
