@@ -133,9 +133,10 @@ their 30 samples differ from those of signoff's netlist.
 | Nx=5 | 1.4 um | | | 3.87 | 4.80 |
 | Nx=4 | 1.7 um | 2.90 | 2.37 | 3.17 | 3.46 |
 
-The nominal error is now 0.86, 1.09, 1.04, 0.96 and 0.99 deg at tt, slow_cold,
-slow_hot, fast_cold and fast_hot (ac). At slow_hot the 30 samples give 4.03 deg for
-mean plus three sigma and 3.44 deg at worst, against 8.59 and 6.98 deg with Nx=8.
+On the schematic with the 1.7 um Cf, the nominal error was 0.86, 1.09, 1.04, 0.96
+and 0.99 deg at tt, slow_cold, slow_hot, fast_cold and fast_hot (ac). At slow_hot
+the 30 samples gave 4.03 deg for mean plus three sigma and 3.44 deg at worst,
+against 8.59 and 6.98 deg with Nx=8. Note 5.3 gives the figures on the extraction.
 The price is noise and swing. NF at slow_hot rose from 3.12 to 3.32 dB, with the
 balun's share from 7.8% to 11.8% (noise). Q2's two-tone Vce at fast_cold rose from
 1.405 to 1.422 V (twotone), and Q5's operating Vce at tt fell from 0.595 to 0.565 V
