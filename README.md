@@ -141,8 +141,8 @@ power, noise, loops and twotone benches at the crossings of the ranges
 (crossings/crossings.toml).
 
 `.ci/run` installs what the tests use (make and patch from Debian, pytest from PyPI)
-and then calls `make test`. It passes with an empty HOME, and took 66 to 67 s
-in the two clean-clone runs of 2026-12-21.
+and then calls `make test`. It passes with an empty HOME, and took 61 to 67 s
+in the four clean-clone runs of 2026-12-21.
 
 The project needs these tools on the machine:
 
