@@ -64,8 +64,9 @@ core was drawn and the model built.
      - High
      - 15 pH from the core's ground to ground; common-mode k and mu; a kick
        transient with the quad attached; bias-loop margins.
-     - stability (stability_k, stability_mu, stability_kick), bias_block
-       (bias_loop_base_margin, bias_loop_cascode_margin)
+     - stability (stability_k, stability_mu, stability_kick), loops
+       (bias_loop_base_margin, bias_loop_cascode_margin, each loop opened inside
+       the whole circuit)
    * - R8
      - A balun holding +5 dBm IIP3 with resistive degeneration adds 0.8 to 1 dB
        behind 12 dB of LNA gain.

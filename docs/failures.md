@@ -67,7 +67,7 @@ followers ahead of the pair.
 3.3 **Finite loop gain spread the currents over the corners.** Ic(Q1) moved -5% to
 +10% and itail -11% to +19%. The pair tails now grow with temperature (Widlar
 copies), and the pairs are long and in weak inversion. Ic(Q1) stays within -5.3% and
-+5.1% of tt (bias_block, every corner, in the CI run of 2026-12-21), with the
++5.1% of tt (bias_block, every corner, in the first cut's CI run of 2026-12-21), with the
 ballast matched to the LNA's 9 um base feed (4.1).
 
 3.4 **A transient from zero initial conditions failed at the cold corners.** With
