@@ -166,7 +166,7 @@ The project needs these tools on the machine:
 | tests/ | pytest cases with known answers; tests/cases/ holds their inputs, tests/faults/ the planted faults |
 | signoff/ | the two configurations, the locked rows and corners, and the pending list |
 | crossings/ | the configuration of the crossings runs, with its own corners; CI does not run it |
-| doc/, docs/ | the design review table, what its tests showed, the design failures, the layout picture |
+| doc/ | the design review table, what its tests showed, the design failures, the layout picture |
 
 ## 5. Open items
 

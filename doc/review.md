@@ -1,6 +1,6 @@
 # Enakora review findings and their runs
 
-The design review table (doc/design_review.rst) holds each failing case and its
+The design review table (Enakora design review) holds each failing case and its
 fix. This page gives, for each, the test or run that covers it and what that run
 showed. Unless another run is named, every figure is from the CI run of 2026-12-21
 (`.ci/run` on a clean clone, which runs `signoff run` on signoff/core.toml and
