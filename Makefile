@@ -5,7 +5,7 @@ CONFIGS := $(wildcard signoff/*.toml)
 CONFIGS := $(filter-out %.limits.toml,$(CONFIGS))
 SIM     := signoff sim signoff/enakora.toml
 
-.PHONY: function test pytest signoff blocks crossings clean layout layout-png
+.PHONY: function test pytest signoff blocks crossings clean layout layout-png plot-env datasheet-plots psnim
 
 # main job: the whole circuit in transient at tt
 function:
@@ -51,6 +51,39 @@ build/layout/fe_core.gds: layout/fe_core.tcl layout/npn_cells.py layout/extblock
 # small picture of the layout for the documents
 layout-png: build/layout/fe_core.gds
 	klayout -zz -r layout/layout_png.py -rd gds=build/layout/fe_core.gds -rd png=doc/fe_core_layout.png
+
+# Python with matplotlib for the documents' plots, in a venv under build/; CI does
+# not use it
+PLOT_PY := build/plot-venv/bin/python
+
+plot-env:
+	@$(PLOT_PY) -c "import matplotlib, numpy" 2>/dev/null || { \
+	  python3 -m venv build/plot-venv && \
+	  build/plot-venv/bin/pip install -q --disable-pip-version-check matplotlib numpy; }
+	$(PLOT_PY) -c "import matplotlib, numpy"
+
+# runs one signoff sim of a corner into $(1), then records its command, date and commit there
+define recorded_sim
+	cmd="signoff sim -j 2 signoff/enakora.toml $(2) --corner $(3) $(4)--out $(1)"; echo "$$cmd"; \
+	$$cmd || exit 1; \
+	{ echo "command: $$cmd"; echo "date: $$(date -u '+%Y-%m-%d %H:%M UTC')"; \
+	  echo "commit: $$(git describe --always --dirty)"; } > $(1)/command.txt
+endef
+
+# the datasheet's curves (doc/plots/*.png, doc/plots/runs.txt): ac, noise and
+# stability at each corner on the extracted core, one corner a run; outside CI
+DATASHEET_CORNERS := tt slow_cold slow_hot fast_cold fast_hot
+datasheet-plots: layout plot-env
+	@set -e; for corner in $(DATASHEET_CORNERS); do \
+	  $(call recorded_sim,build/signoff/datasheet.$$corner,ac noise stability,$$corner,); \
+	done
+	$(PLOT_PY) doc/plots/plots.py build/signoff/datasheet
+
+# the PSNIM capacitor's effect (doc/psnim.csv, doc/plots/psnim.png): ac, noise and
+# power at tt on the extracted core, then the same decks rerun with and without Cex
+psnim: layout plot-env
+	@set -e; $(call recorded_sim,build/signoff/psnim.tt,ac noise power,tt,--samples 0 )
+	$(PLOT_PY) doc/psnim.py build/signoff/psnim.tt build/psnim
 
 clean:
 	rm -rf build

@@ -14,6 +14,8 @@ vlo_n lo_n 0 0
 .control
 set units=degree
 ac lin 51 27.5G 32.5G
+* the band's complex voltages, for the datasheet's plots
+wrdata ac_band.dat v(outp) v(outn) v(rfin)
 
 * gain from Vs/2, reflection from the port voltage
 let gain = db((v(outp) - v(outn)) / 0.5)

@@ -139,6 +139,10 @@ since no GDS is committed. `make layout-png` redraws the picture above.
 `make crossings` runs, outside CI, each block's bench and the whole circuit's ac,
 power, noise, loops and twotone benches at the crossings of the ranges
 (crossings/crossings.toml).
+`make datasheet-plots` runs the ac, noise and stability benches at each corner and
+draws the datasheet's curves into doc/plots/; `make psnim` compares the noise figure
+and S11 at tt with and without Cex (doc/psnim.csv). Both draw with matplotlib from
+a venv under build/ (`make plot-env`), which CI does not use.
 
 `.ci/run` installs what the tests use (make and patch from Debian, pytest from PyPI)
 and then calls `make test`. It passes with an empty HOME, and took 61 to 67 s
@@ -166,7 +170,7 @@ The project needs these tools on the machine:
 | tests/ | pytest cases with known answers; tests/cases/ holds their inputs, tests/faults/ the planted faults |
 | signoff/ | the two configurations, the locked rows and corners, and the pending list |
 | crossings/ | the configuration of the crossings runs, with its own corners; CI does not run it |
-| doc/ | the design review table, what its tests showed, the design failures, the layout picture |
+| doc/ | the design review table, what its tests showed, the design failures, the layout picture; the datasheet's plots in doc/plots/ and the PSNIM table doc/psnim.csv, with their generators |
 
 ## 5. Open items
 
