@@ -6,11 +6,12 @@
 The model, with s = jw and L(s) = 1 / (1 + s / (2 pi fp)):
 
     Zin   = rin + s lin + 1 / (s cin)
-    u     = H_lna(s) (V(rfin) + en),     H_lna = sum_k g_k L^k
+    u     = H_lna(s) (V(rfin) + en),     H_lna = sum_k g_k L^k, k = 0..5
     w     = u + k3 u^3 on the fundamental at f0, k3 = k3r + j k3i
     i_p   = H_bal(s) w A_p(s),           H_bal = sum_k b_k L^k (siemens)
     i_n   = -H_bal(s) w 10^(-imb_db/20) A_n(s)
     Zout  = 1 / (s co) + 1 / (gt + s ct + 1 / (rt + s lt)), each side
+    I_n  += Y21(s) V(outp),  I_p += Y12(s) V(outn),  Y = sum_k y_k L^k (into the pins)
 
 A_p and A_n are first-order all-passes, the one on the late side turning by
 phase_deg at f0 and the other unity. Every function here raises MeasureError
@@ -35,6 +36,8 @@ PARAMETERS = (
     ("g1", "1", "LNA gain, lag term 1"),
     ("g2", "1", "LNA gain, lag term 2"),
     ("g3", "1", "LNA gain, lag term 3"),
+    ("g4", "1", "LNA gain, lag term 4"),
+    ("g5", "1", "LNA gain, lag term 5"),
     ("k3r", "1/V^2", "third-order coefficient at c2, in phase"),
     ("k3i", "1/V^2", "third-order coefficient at c2, in quadrature at f0"),
     ("f0", "Hz", "centre frequency of the quadrature term and of the phase error"),
@@ -54,9 +57,20 @@ PARAMETERS = (
     ("ct_n", "F", "n output: shunt capacitance"),
     ("rt_n", "ohm", "n output: resistance of the shunt R-L branch"),
     ("lt_n", "H", "n output: inductance of the shunt R-L branch"),
+    ("y21_0", "S", "current into outn per volt at outp, lag term 0"),
+    ("y21_1", "S", "current into outn per volt at outp, lag term 1"),
+    ("y21_2", "S", "current into outn per volt at outp, lag term 2"),
+    ("y21_3", "S", "current into outn per volt at outp, lag term 3"),
+    ("y12_0", "S", "current into outp per volt at outn, lag term 0"),
+    ("y12_1", "S", "current into outp per volt at outn, lag term 1"),
+    ("y12_2", "S", "current into outp per volt at outn, lag term 2"),
+    ("y12_3", "S", "current into outp per volt at outn, lag term 3"),
 )
 NAMES = tuple(name for name, _, _ in PARAMETERS)
 NETWORK = ("co", "gt", "ct", "rt", "lt")
+LNA_ORDER = 5                 # lag terms of the LNA's gain: with three, 0.38 dB stayed in the band
+BALUN_ORDER = 3               # of the balun's transconductance
+CROSS_ORDER = 3               # of each cross admittance
 
 
 def _frequencies(freq, count=1):
@@ -406,11 +420,12 @@ def emf_to_u(freq, p, rs=50.0):
     A single frequency gives a complex number, an array of them an array.
     """
     rs = _positive(rs, "rs")
-    _keys(p, ("g0", "g1", "g2", "g3", "fp"), "LNA gain")
+    lna = tuple(f"g{k}" for k in range(LNA_ORDER + 1))
+    _keys(p, lna + ("fp",), "LNA gain")
     single = np.ndim(freq) == 0
     freq = np.atleast_1d(freq)
     zin = series_rlc(freq, p)
-    gain = zin / (zin + rs) * lag_gain(freq, [p["g0"], p["g1"], p["g2"], p["g3"]], p["fp"])
+    gain = zin / (zin + rs) * lag_gain(freq, [p[name] for name in lna], p["fp"])
     return complex(gain[0]) if single else gain
 
 

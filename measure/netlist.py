@@ -220,3 +220,44 @@ def find(netlist, kind, path):
     if len(found) != 1:
         raise MeasureError(f"netlist: {len(found)} {kind} devices at {path}")
     return found[0]
+
+
+def defined_cells(text):
+    """Names of the subcircuits that TEXT defines, lower case, in order."""
+    names = [line.split()[1].lower() for line in text.splitlines()
+             if len(line.split()) > 1 and line.split()[0].lower() == ".subckt"]
+    if len(names) != len(set(names)):
+        raise MeasureError("netlist: a subcircuit is defined twice")
+    return names
+
+
+def without_cells(text, names):
+    """TEXT with the definitions of the subcircuits NAMES taken out, each of which must be there once.
+
+    A command bench puts the cells that signoff gives it (the drawn core's
+    extraction, the schematics of the rest) in place of the project's own.
+    """
+    names = {name.lower() for name in names}
+    kept, dropping, dropped = [], None, []
+    for line in text.splitlines():
+        words = line.split()
+        head = words[0].lower() if words else ""
+        if dropping is None and head == ".subckt" and len(words) > 1 and words[1].lower() in names:
+            dropping = words[1].lower()
+            dropped.append(dropping)
+            continue
+        if dropping is not None:
+            if head == ".ends":
+                if len(words) > 1 and words[1].lower() != dropping:
+                    raise MeasureError(f"netlist: .ends {words[1]} closes {dropping}")
+                dropping = None
+            elif head == ".subckt":
+                raise MeasureError(f"netlist: {dropping} holds a nested definition")
+            continue
+        kept.append(line)
+    if dropping is not None:
+        raise MeasureError(f"netlist: {dropping} is never closed")
+    missing = names - set(dropped)
+    if missing or len(dropped) != len(set(dropped)):
+        raise MeasureError(f"netlist: cells not defined exactly once: {', '.join(sorted(missing)) or ', '.join(dropped)}")
+    return "\n".join(kept)

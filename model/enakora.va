@@ -6,7 +6,7 @@
 // Equations, s = jw, L(s) = 1 / (1 + s tau), tau = 1 / (2 pi fp):
 //   input        Zin = rin + s lin + 1 / (s cin)            series, rfin to ground
 //   noise        x0  = V(rfin) + en_noise                    white, en V/sqrt(Hz)
-//   LNA          u   = sum_k g_k x_k,  x_k = L^k x0          k = 0..3
+//   LNA          u   = sum_k g_k x_k,  x_k = L^k x0          k = 0..5
 //   third order  w   = u + k3r u^3 + k3i d(u^3)/dt / (2 pi f0)
 //                    (at f0: w = u + (k3r + j k3i) u^3 on the fundamental)
 //   balun        z   = sum_k b_k y_k,  y_k = L^k w           siemens
@@ -16,6 +16,10 @@
 //                so at f0 i_n / i_p = -10^(-imb_db/20) exp(-j phase_deg)
 //   each output  Zout = 1 / (s co) + 1 / (gt + s ct + 1 / (rt + s lt)),
 //                the Norton current i driven into the pin, in parallel with Zout
+//   across       I into outn += sum_k y21_k L^k V(outp),  k = 0..3
+//                I into outp += sum_k y12_k L^k V(outn)
+//                (the collector's voltage feeds the pair's input through Cf,
+//                so one output's voltage moves the other's current)
 //
 // Continuous time only (no delays, transitions or events). en is the only
 // noise source: every other branch is an ideal, noiseless contribution.
@@ -33,7 +37,9 @@ module enakora_model(rfin, outp, outn);
     // input: cin's upper plate, and RZ times the input current
     electrical ci, iin;
     // LNA lags, nonlinearity output, balun lags
-    electrical x0, x1, x2, x3, w, y1, y2, y3;
+    electrical x0, x1, x2, x3, x4, x5, w, y1, y2, y3;
+    // lags of each output's voltage, for the cross admittances
+    electrical qp1, qp2, qp3, qn1, qn2, qn3;
     // all-pass lowpass nodes (RZ times the lowpassed balun current)
     electrical ap, an;
     // output networks: node t after co, RZ times the rt-lt branch current
@@ -52,6 +58,8 @@ module enakora_model(rfin, outp, outn);
     parameter real g1 = 0.0;
     parameter real g2 = 0.0;
     parameter real g3 = 0.0;
+    parameter real g4 = 0.0;
+    parameter real g5 = 0.0;
     // complex third-order coefficient at f0
     parameter real k3r = 0.0;                      // 1/V^2
     parameter real k3i = 0.0;                      // 1/V^2
@@ -75,6 +83,15 @@ module enakora_model(rfin, outp, outn);
     parameter real ct_n = 50e-15 from [0:inf);     // F
     parameter real rt_n = 170.0 from [0:inf);      // ohm
     parameter real lt_n = 0.4e-9 from (0:inf);     // H
+    // cross admittances on the lag basis: into outn per volt at outp, and back
+    parameter real y21_0 = 0.0;                    // S
+    parameter real y21_1 = 0.0;                    // S
+    parameter real y21_2 = 0.0;                    // S
+    parameter real y21_3 = 0.0;                    // S
+    parameter real y12_0 = 0.0;                    // S
+    parameter real y12_1 = 0.0;                    // S
+    parameter real y12_2 = 0.0;                    // S
+    parameter real y12_3 = 0.0;                    // S
 
     real tau, tlag, t_p, t_n, scale_n;
     real u, u3, z, i_p, i_n;
@@ -99,7 +116,9 @@ module enakora_model(rfin, outp, outn);
         I(x1) <+ tau * ddt(V(x1)) + V(x1) - V(x0);
         I(x2) <+ tau * ddt(V(x2)) + V(x2) - V(x1);
         I(x3) <+ tau * ddt(V(x3)) + V(x3) - V(x2);
-        u = g0 * V(x0) + g1 * V(x1) + g2 * V(x2) + g3 * V(x3);
+        I(x4) <+ tau * ddt(V(x4)) + V(x4) - V(x3);
+        I(x5) <+ tau * ddt(V(x5)) + V(x5) - V(x4);
+        u = g0 * V(x0) + g1 * V(x1) + g2 * V(x2) + g3 * V(x3) + g4 * V(x4) + g5 * V(x5);
 
         // w = u + k3r u^3 + k3i d(u^3)/dt / (2 pi f0)
         u3 = u * u * u;
@@ -132,5 +151,15 @@ module enakora_model(rfin, outp, outn);
         I(tn) <+ gt_n * V(tn) + ct_n * ddt(V(tn));
         I(tn) <+ V(jn) / `RZ;
         I(jn) <+ (rt_n * V(jn) + lt_n * ddt(V(jn))) / `RZ - V(tn);
+
+        // cross admittances: each output's voltage, lagged, drives the other's current
+        I(qp1) <+ tau * ddt(V(qp1)) + V(qp1) - V(outp);
+        I(qp2) <+ tau * ddt(V(qp2)) + V(qp2) - V(qp1);
+        I(qp3) <+ tau * ddt(V(qp3)) + V(qp3) - V(qp2);
+        I(qn1) <+ tau * ddt(V(qn1)) + V(qn1) - V(outn);
+        I(qn2) <+ tau * ddt(V(qn2)) + V(qn2) - V(qn1);
+        I(qn3) <+ tau * ddt(V(qn3)) + V(qn3) - V(qn2);
+        I(outn) <+ y21_0 * V(outp) + y21_1 * V(qp1) + y21_2 * V(qp2) + y21_3 * V(qp3);
+        I(outp) <+ y12_0 * V(outn) + y12_1 * V(qn1) + y12_2 * V(qn2) + y12_3 * V(qn3);
     end
 endmodule

@@ -2,8 +2,7 @@
 * model_known.sp: model/enakora.va with known parameters, for
 * tests/test_model_fit.py. The test writes card.sp (.model em and emq
 * enakora_model) and enakora.osdi into the run folder.
-* Every instance is its own circuit; the model is unilateral, so none loads
-* another's analysis.
+* Every instance is its own circuit, so none loads another's analysis.
 * ---------------------------------------------------------------------------
 .include card.sp
 .options reltol=1e-6 vntol=1e-12 abstol=1e-15
@@ -21,11 +20,16 @@ ne  rfe ope one emq
 vpe ope 0 0
 vne one 0 0
 
-* B: Zout; rfin to ground through 50 ohm, 1 V on each output
+* B: Zout and the cross admittances; rfin to ground through 50 ohm, 1 V on one
+*    output, the other shorted (b: p driven, f: n driven)
 rb  rfb 0 50 noisy=0
 nb  rfb opb onb em
 vpb opb 0 dc 0 ac 1
-vnb onb 0 dc 0 ac 1
+vnb onb 0 0
+rf  rff 0 50 noisy=0
+nf  rff opf onf em
+vpf opf 0 0
+vnf onf 0 dc 0 ac 1
 
 * C: noise from an ideal source; D: from a noiseless 50 ohm source
 vc  rfc 0 dc 0 ac 1
@@ -77,7 +81,7 @@ pre_osdi enakora.osdi
 ac lin 51 27.5g 32.5g
 wrdata band.dat i(va) i(vpa) i(vna) v(na#w) i(vpe) i(vne)
 ac dec 20 1g 90g
-wrdata zout.dat i(vpb) i(vnb)
+wrdata zout.dat i(vpb) i(vnf) i(vnb) i(vpf)
 noise v(opc) vc lin 6 27.5g 32.5g
 * the spectra are the plot before the integrated noise
 setplot previous
