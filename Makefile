@@ -5,7 +5,7 @@ CONFIGS := $(wildcard signoff/*.toml)
 CONFIGS := $(filter-out %.limits.toml,$(CONFIGS))
 SIM     := signoff sim signoff/enakora.toml
 
-.PHONY: function test pytest signoff blocks crossings clean layout layout-png
+.PHONY: function test pytest signoff blocks crossings clean layout layout-png twotone-record twotone-plot plot-env
 
 # main job: the whole circuit in transient at tt
 function:
@@ -51,6 +51,27 @@ build/layout/fe_core.gds: layout/fe_core.tcl layout/npn_cells.py layout/extblock
 # small picture of the layout for the documents
 layout-png: build/layout/fe_core.gds
 	klayout -zz -r layout/layout_png.py -rd gds=build/layout/fe_core.gds -rd png=doc/fe_core_layout.png
+
+# the two-tone record, outside CI: one extracted two-tone transient at tt against
+# the model's IIP3, written to records/twotone_record.md; it fails, after writing
+# the record, when any part fails. MODEL_RUN names an existing tt run folder of
+# the model bench in place of running it.
+MODEL_RUN ?=
+twotone-record: layout
+	python3 records/twotone_record.py --command "$(strip make twotone-record $(MAKEOVERRIDES))" \
+	  $(if $(MODEL_RUN),--model-run $(MODEL_RUN))
+
+# plots: matplotlib in a venv of their own under build/
+PLOT_PY := build/plot-venv/bin/python
+
+plot-env: $(PLOT_PY)
+
+$(PLOT_PY):
+	python3 -m venv build/plot-venv && build/plot-venv/bin/pip install matplotlib numpy || (rm -rf build/plot-venv; exit 1)
+
+# the record's spectra, extracted core against model, from build/records/
+twotone-plot: plot-env
+	$(PLOT_PY) records/twotone_plot.py build/records doc/plots/twotone_spectrum.png
 
 clean:
 	rm -rf build

@@ -108,3 +108,32 @@ def fit_cubic(drive, output):
     basis = np.column_stack([drive, 0.75 * drive**3]).astype(complex)
     (a1, a3), *_ = np.linalg.lstsq(basis, output, rcond=None)
     return complex(a1), complex(a3)
+
+
+def spectrum_dbm(time, wave, start, stop, step, resistance=50.0):
+    """Hann-windowed spectrum of WAVE over [start, stop): each bin's frequency and level in dBm.
+
+    The waveform is resampled onto a uniform grid of STEP first. The window's
+    coherent gain is divided out, so a sine that falls on a bin reads its own
+    level there. Over whole periods of every tone, as over whole beats of two
+    tones, the periodic Hann window leaks into the two neighbouring bins only.
+    """
+    time, wave = finite(time, "time"), finite(wave, "waveform")
+    if time.shape != wave.shape or time.ndim != 1:
+        raise MeasureError("time and waveform differ in shape")
+    if np.any(np.diff(time) <= 0):
+        raise MeasureError("time does not rise")
+    if start < time[0] - 1e-15 or stop > time[-1] + 1e-15 or stop <= start:
+        raise MeasureError(f"window {start:g} to {stop:g} s is outside the run ({time[0]:g} to {time[-1]:g} s)")
+    if not step > 0:
+        raise MeasureError("step: must be positive")
+    steps = (stop - start) / step
+    if abs(steps - round(steps)) > 1e-6 * steps or round(steps) < 16:
+        raise MeasureError(f"window holds {steps:.6g} steps of {step:g} s, not a whole number of 16 or more")
+    count = int(round(steps))
+    grid = start + step * np.arange(count)
+    window = 0.5 - 0.5 * np.cos(2 * np.pi * np.arange(count) / count)
+    amplitude = 2 * np.abs(np.fft.rfft(np.interp(grid, time, wave) * window)) / window.sum()
+    amplitude[0] /= 2
+    # a bin of exactly zero has no level: floor it far under any simulated one
+    return np.fft.rfftfreq(count, step), dbm(np.maximum(amplitude, 1e-30), resistance)

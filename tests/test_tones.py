@@ -3,7 +3,7 @@ import pytest
 
 from measure import MeasureError
 from measure.tones import (available_dbm, cubic_iip3_amplitude, dbm, fit_cubic, im3_slope, phasor, require_cubic,
-                           two_tone_iip3_dbm, two_tone_levels)
+                           spectrum_dbm, two_tone_iip3_dbm, two_tone_levels)
 
 
 def uneven_time(stop, step):
@@ -133,3 +133,30 @@ def test_cubic_slope_check_holds_3_within_its_tolerance():
     for slope in (3.25, 2.75, 5.5, 1.5, 6.0, -3.0, float("nan")):
         with pytest.raises(MeasureError, match="cubic region"):
             require_cubic(slope)
+
+
+def test_spectrum_reads_each_tone_and_product_at_its_bin():
+    time = uneven_time(6e-9, 0.1e-12)
+    amplitudes = {29.5e9: 0.2, 30.5e9: 0.1, 28.5e9: 2e-4, 31.5e9: 1e-5}
+    wave = 0.3 + sum(amplitude * np.cos(2 * np.pi * freq * time + 0.7) for freq, amplitude in amplitudes.items())
+    freq, level = spectrum_dbm(time, wave, 2e-9, 6e-9, 0.1e-12)
+    assert freq[1] == pytest.approx(0.25e9)
+    for tone, amplitude in amplitudes.items():
+        assert level[np.argmin(abs(freq - tone))] == pytest.approx(float(dbm(amplitude)), abs=0.05)
+    # the offset reads at 0 Hz; a bin two away from every tone holds nothing
+    assert level[0] == pytest.approx(float(dbm(0.3)), abs=0.01)
+    assert level[np.argmin(abs(freq - 30.0e9))] < float(dbm(1e-5)) - 30
+
+
+def test_spectrum_refuses_a_garbled_window_or_waveform():
+    time = uneven_time(6e-9, 0.1e-12)
+    wave = np.cos(2 * np.pi * 30e9 * time)
+    with pytest.raises(MeasureError, match="not a whole number"):
+        spectrum_dbm(time, wave, 2e-9, 6e-9, 0.3e-12)
+    with pytest.raises(MeasureError, match="outside the run"):
+        spectrum_dbm(time, wave, 2e-9, 7e-9, 0.1e-12)
+    with pytest.raises(MeasureError, match="shape"):
+        spectrum_dbm(time, wave[:-1], 2e-9, 6e-9, 0.1e-12)
+    wave[100] = np.nan
+    with pytest.raises(MeasureError, match="NaN"):
+        spectrum_dbm(time, wave, 2e-9, 6e-9, 0.1e-12)
