@@ -5,7 +5,8 @@ CONFIGS := $(wildcard signoff/*.toml)
 CONFIGS := $(filter-out %.limits.toml,$(CONFIGS))
 SIM     := signoff sim signoff/enakora.toml
 
-.PHONY: function test pytest signoff blocks crossings clean layout layout-png plot-env datasheet-plots psnim
+.PHONY: function test pytest signoff blocks crossings clean layout layout-png plot-env datasheet-plots psnim \
+        twotone-record twotone-plot
 
 # main job: the whole circuit in transient at tt
 function:
@@ -84,6 +85,19 @@ datasheet-plots: layout plot-env
 psnim: layout plot-env
 	@set -e; $(call recorded_sim,build/signoff/psnim.tt,ac noise power,tt,--samples 0 )
 	$(PLOT_PY) doc/psnim.py build/signoff/psnim.tt build/psnim
+
+# the two-tone record, outside CI: one extracted two-tone transient at tt against
+# the model's IIP3, written to records/twotone_record.md; it fails, after writing
+# the record, when any part fails. MODEL_RUN names an existing tt run folder of
+# the model bench in place of running it.
+MODEL_RUN ?=
+twotone-record: layout
+	python3 records/twotone_record.py --command "$(strip make twotone-record $(MAKEOVERRIDES))" \
+	  $(if $(MODEL_RUN),--model-run $(MODEL_RUN))
+
+# the record's spectra, extracted core against model, from build/records/
+twotone-plot: plot-env
+	$(PLOT_PY) records/twotone_plot.py build/records doc/plots/twotone_spectrum.png
 
 clean:
 	rm -rf build
