@@ -1,13 +1,17 @@
 * ---------------------------------------------------------------------------
 * twotone_record_model.sp: the two-tone record's model side, at -41 and -35 dBm
 * ---------------------------------------------------------------------------
-* The behavioural model in the IP's place: the fixture's quad and its static
-* LO, the same 50 ohm source, tones and windows as twotone_record.sp, so the
-* two spectra compare. The model has no supply or reference pin, so vcc and
-* the reference source are left out. make twotone-record copies the model
+* The behavioural model in the IP's place, with the same 50 ohm source, tones
+* and windows as twotone_record.sp, into the linear load that the model bench
+* reads its intercept on: 100 ohm from each output to ground, near the quad's
+* on-resistance. The model's third-order term was fitted on the circuit driving
+* the quad, so it already holds the quad's own distortion; into the quad again
+* it read -7.89 dBm against -5.61 dBm into the resistors (the model bench's tt
+* card of 2026-12-21, its -30 dBm two-tone deck rerun with the quad in place). The tones' output levels into the two loads differ
+* by 0.05 dB, so the spectra still compare. The model has no supply or
+* reference pin, so vcc and the reference source are left out. make twotone-record copies the model
 * bench's card and compiled model from its tt run into build/records/model/
 * before this runs. Tolerances as the model's own two-tone runs need.
-.include ../cells/mixer_quad.spice
 .include $ROOT/build/records/model/model.card
 
 * available power per tone, dBm, and its peak EMF
@@ -22,12 +26,9 @@ rsource source rfin 50
 * the model
 nmodel rfin outp outn enakora_fit
 
-* load: the quad, its static LO through 50 ohm
-xquad outp outn lop lon ifp ifn 0 mixer_quad
-rlo_p lo_p lop 50
-rlo_n lo_n lon 50
-vlo_p lo_p 0 {vlo}
-vlo_n lo_n 0 0
+* load: linear, as the model bench's two-tone run
+rload_p outp 0 100
+rload_n outn 0 100
 
 .control
 set num_threads=1

@@ -6,7 +6,7 @@
 #      tones: signoff sim on records/record.toml, bench twotone_record;
 #   2. gets the model's IIP3 at tt: runs the model bench of
 #      signoff/enakora.toml, or reads the tt run folder given as --model-run;
-#   3. runs the model at the same levels into the same quad load (bench
+#   3. runs the model at the same levels into the model bench's linear load (bench
 #      twotone_record_model) with that run's model.card and enakora.osdi;
 #   4. writes records/twotone_record.md, and the two spectra and the run's
 #      date to build/records/ for records/twotone_plot.py.
@@ -201,7 +201,7 @@ def write_record(facts):
             lines += [f"Transistors' intercept {figures['iip3_dbm']:.2f} dBm; transistors minus model: "
                       f"{figures['iip3_dbm'] - model['iip3_dbm']:+.2f} dB."]
         if twin:
-            lines += ["", f"The model at the record's levels, into the same quad load: `{twin['command']}` "
+            lines += ["", f"The model at the record's levels, into the model bench's linear load (100 ohm a side): `{twin['command']}` "
                       f"({twin['cpu_s']:.1f} s CPU)."]
         if twin and twin["figures"] and "slopes" in twin["figures"]:
             lines += [""] + level_table(twin["figures"])

@@ -2,7 +2,7 @@ import pytest
 
 from conftest import CASES
 from measure import MeasureError
-from measure.netlist import capacitance, extracted, find, flatten, owner, read_deck
+from measure.netlist import capacitance, defined_cells, extracted, find, flatten, owner, read_deck, without_cells
 from measure.noise import net_owner, prefix_owner
 
 
@@ -71,3 +71,34 @@ def test_wiring_on_a_net_adds_every_plain_capacitor_that_touches_it():
     assert capacitance(netlist, "xdut.xbody.xcore", "c2") == 0.0
     with pytest.raises(MeasureError, match="value not read"):
         flatten("title\nc1 a 0 lots\n")
+
+
+PROJECT = """* cells
+.subckt core a b
+r1 a b 1k
+.ends core
+.SUBCKT top a
+xc a 0 core
+.ends top
+.subckt bias a
+r2 a 0 2k
+.ends bias
+"""
+
+
+def test_given_cells_replace_the_projects_own_definitions():
+    assert defined_cells(PROJECT) == ["core", "top", "bias"]
+    kept = without_cells(PROJECT, ["core", "BIAS"])
+    assert defined_cells(kept) == ["top"]
+    assert "r1" not in kept and "r2" not in kept and "xc a 0 core" in kept
+
+
+def test_a_given_cell_missing_doubled_or_unclosed_is_an_error():
+    with pytest.raises(MeasureError, match="exactly once"):
+        without_cells(PROJECT, ["core", "quad"])
+    with pytest.raises(MeasureError, match="twice"):
+        defined_cells(PROJECT + ".subckt core a b\n.ends core\n")
+    with pytest.raises(MeasureError, match="never closed"):
+        without_cells(PROJECT + ".subckt quad a\nr3 a 0 1\n", ["quad"])
+    with pytest.raises(MeasureError, match="closes"):
+        without_cells(".subckt core a\nr1 a 0 1\n.ends top\n", ["core"])
