@@ -26,7 +26,7 @@ import numpy as np
 
 from measure import MeasureError
 from measure.data import read_raw, read_table, show
-from measure.model_fit import (BALUN_ORDER, CROSS_ORDER, LNA_ORDER, allpass_pair, balun_imbalance, compression_point, cubic_residual, emf_to_u,
+from measure.model_fit import (BALUN_ORDER, CROSS_ORDER, LNA_ORDER, NAMES, allpass_pair, balun_imbalance, compression_point, cubic_residual, emf_to_u,
                                fit_lag_gain, fit_output_network, fit_series_rlc, input_noise, lag_gain,
                                model_card, output_network, series_rlc, third_order)
 from measure.netlist import defined_cells, expand, without_cells
@@ -262,7 +262,8 @@ def main():
 
     for name, value in figures.items():
         show(name, value)
-    for name in ("en", "k3r", "k3i", "imb_db", "phase_deg"):
+    # every parameter of the card, for the datasheet's table
+    for name in NAMES:
         show(f"param_{name}", params[name])
     # the rows
     show("iip3_dbm", float(min(lower, upper)))

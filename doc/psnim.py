@@ -200,13 +200,14 @@ def check_reproduced(run, found):
             raise MeasureError(f"rerun with Cex gives {key} {found[key]:.6g}, the signoff run {signoff_value:.6g}")
 
 
-ROWS = [("nf_band_db", "noise figure, worst over 27.5 to 32.5 GHz", "dB"),
+# the labels hold no comma, so that each row of the table is five fields
+ROWS = [("nf_band_db", "noise figure worst over 27.5 to 32.5 GHz", "dB"),
         ("nf_30g_db", "noise figure at 30 GHz", "dB"),
-        ("s11_band_db", "S11, worst over 27.5 to 32.5 GHz", "dB"),
+        ("s11_band_db", "S11 worst over 27.5 to 32.5 GHz", "dB"),
         ("s11_30g_db", "S11 at 30 GHz", "dB"),
-        ("ic_q1_ma", "Ic(Q1), power bench, settled", "mA"),
-        ("i_supply_ma", "supply current, power bench, settled", "mA"),
-        ("p_mw", "supply power, power bench, settled", "mW")]
+        ("ic_q1_ma", "Ic(Q1) settled (power bench)", "mA"),
+        ("i_supply_ma", "supply current settled (power bench)", "mA"),
+        ("p_mw", "supply power settled (power bench)", "mW")]
 
 
 def main(run, work):
@@ -234,6 +235,8 @@ def main(run, work):
         "figure,unit,with_cex,without_cex,difference",
     ]
     for key, text, unit in ROWS:
+        if "," in text or "," in unit:
+            raise MeasureError(f"table label {text!r} holds a comma")
         lines.append(f"{text},{unit},{with_cex[key]:.3f},{without_cex[key]:.3f},"
                      f"{without_cex[key] - with_cex[key]:+.3f}")
     CSV.write_text("\n".join(lines) + "\n")

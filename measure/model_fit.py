@@ -188,6 +188,11 @@ def output_network(freq, p):
 # Conductance unit of the fitted gt: the parameter is gt * _G_SCALE_OHM, near 1 for 50 ohm.
 _G_SCALE_OHM = 50.0
 _NETWORK_START = {"co": 0.6e-12, "gt": 0.0, "ct": 50e-15, "rt": 170.0, "lt": 0.4e-9}
+# Bounds of the fitted network, far outside any balun output (log co, ct, rt, lt;
+# gt * 50 ohm). Without them a start can run off into a network that has lost a
+# branch (lt to 1e-150 H), where the fit stalls far from the physical one.
+_NETWORK_LOW = np.array([math.log(1e-15), math.log(1e-16), math.log(1.0), math.log(1e-12), 0.0])
+_NETWORK_HIGH = np.array([math.log(1e-10), math.log(1e-11), math.log(1e5), math.log(1e-7), 5.0])
 
 
 def _network_terms(s, theta):
@@ -207,20 +212,23 @@ def _network_terms(s, theta):
     return z, jac
 
 
-def fit_output_network(freq, zout, weight=None, start=None, iterations=400, max_error=0.05):
+def fit_output_network(freq, zout, weight=None, start=None, iterations=2000, max_error=0.05):
     """co, gt, ct, rt, lt of Zout = 1 / (s co) + 1 / (gt + s ct + 1 / (rt + s lt)).
 
     Levenberg-Marquardt on the complex relative error WEIGHT (Zfit / Zout - 1),
     real and imaginary parts stacked, for a fixed count of ITERATIONS. co, ct,
     rt and lt are fitted as their logarithms, so they stay positive; gt is
     fitted as gt * 50 ohm and clamped at 0 after each step (a projected step),
-    so a network with no shunt loss ends at gt = 0 exactly. START (a dict of
+    so a network with no shunt loss ends at gt = 0 exactly; every parameter
+    is held inside bounds far wider than any balun output's (1 fF to 100 pF,
+    1 ohm to 100 kohm, 1 pH to 100 nH, gt up to 0.1 S). START (a dict of
     the five) is tried first, then the typical values of the balun's output,
     then eight starts with co read from the data's lowest frequency and ct,
     rt, lt at the corners of 20 to 100 fF, 80 to 300 ohm, 0.2 to 1 nH; the
     fit of least error is kept.
-    A fit that does not settle within ITERATIONS, or whose weighted rms
-    relative error exceeds MAX_ERROR, fails.
+    A start that has not settled after ITERATIONS steps is judged where it
+    stopped; the fit fails when no start gives a finite result or the best
+    one's weighted rms relative error exceeds MAX_ERROR.
     """
     freq, zout = _response(freq, zout, "Zout", count=6)
     if np.any(zout == 0):
@@ -255,7 +263,7 @@ def fit_output_network(freq, zout, weight=None, start=None, iterations=400, max_
         if result is not None and (best is None or result[1] < best[1]):
             best = result
     if best is None:
-        raise MeasureError(f"output network fit did not settle in {iterations} iterations")
+        raise MeasureError(f"output network fit found no finite result in {iterations} iterations")
     theta, cost = best
     error = math.sqrt(cost / freq.size)
     if error > max_error:
@@ -284,8 +292,7 @@ def _levenberg_marquardt(s, zout, weight, theta, iterations):
             settled = False
             while damping < 1e12:
                 step = np.linalg.solve(normal + damping * np.diag(np.diag(normal) + 1e-12), -gradient)
-                trial = theta + step
-                trial[4] = max(trial[4], 0.0)
+                trial = np.clip(theta + step, _NETWORK_LOW, _NETWORK_HIGH)
                 trial_residual, trial_jac = evaluate(trial)
                 trial_cost = float(trial_residual @ trial_residual)
                 if np.isfinite(trial_cost) and trial_cost <= cost:
@@ -300,7 +307,7 @@ def _levenberg_marquardt(s, zout, weight, theta, iterations):
                 return theta, cost          # no step lowers the cost: a minimum
             if settled:
                 return theta, cost
-    return None
+    return (theta, cost) if np.isfinite(cost) else None
 
 
 def third_order(a1, a3, gain_to_u):
