@@ -233,6 +233,15 @@ def main():
 
     # small-signal: the circuit's static-LO figures against the model's
     circuit = band_figures(band["x"], band["rfin_a"], band["outp_a"], band["outn_a"])
+    # the transducer power gain into the quad: its power over the 1 V source's
+    # available 1 / (8 Rs)
+    load = read_table(run / "circuit_load.dat", ["ip*", "in*"])
+    power = 0.5 * np.real(band["outp_a"] * np.conj(load["ip"]) + band["outn_a"] * np.conj(load["in"]))
+    if np.any(power <= 0):
+        raise MeasureError("the quad takes no power at some frequency of the band")
+    transducer = 10 * np.log10(power * 8 * RS)
+    show("transducer_gain_db", float(np.min(transducer)))
+    show("transducer_gain_30g_db", float(at(band["x"], transducer, F0)))
     small = read_table(run / "model_band.dat", ["rfin*", "outp*", "outn*"])
     fitted = band_figures(small["x"], small["rfin"], small["outp"], small["outn"])
     model_noise = read_table(run / "model_noise.dat", ["inoise", "onoise"])

@@ -74,8 +74,9 @@ def main():
     ax.set_ylim(top - 130, top + 10)
     ax.set_xlabel("frequency (GHz)")
     ax.set_ylabel("differential output at the quad's input (dBm, 50 ohm)")
+    # the command that made the runs is in records/twotone_record.md, beside the date
     ax.set_title(f"Two-tone output spectrum at tt, static LO: extracted core versus model\n"
-                 f"runs of {facts['date']} ({facts['command']}); Hann window over 2 to 6 ns", fontsize=9)
+                 f"make twotone-record of {facts['date']}; Hann window over 2 to 6 ns", fontsize=9)
     ax.grid(alpha=0.3)
     ax.legend(fontsize=7.5, loc="upper right")
     fig.tight_layout()

@@ -2,7 +2,8 @@
 * circuit_ac.sp: the extracted circuit's small-signal figures for the model's fit
 * ---------------------------------------------------------------------------
 * Four copies of the IP share the supply, each with its own reference:
-*   a: the fixture's load, the quad with a static LO: S11, gains to c2 and out
+*   a: the fixture's load, the quad with a static LO: S11, gains to c2 and out,
+*      and the power into the quad
 *   b: both outputs shorted: the Norton currents against the voltage at c2
 *   c, d: 1 A into one output, the other shorted, the input on 50 ohm: Zout, and
 *         the current in the short, for the cross admittance
@@ -14,7 +15,10 @@ vsupply vcc 0 {vdd}
 * a: the fixture
 xref_a iref_a reference_source
 xa rfin_a outp_a outn_a iref_a vcc 0 enakora
-xquad_a outp_a outn_a lop_a lon_a ifp_a ifn_a 0 mixer_quad
+* ammeters into the quad, for the power that it takes
+vin_p_a outp_a qp_a 0
+vin_n_a outn_a qn_a 0
+xquad_a qp_a qn_a lop_a lon_a ifp_a ifn_a 0 mixer_quad
 rlo_p_a lo_p_a lop_a 50
 rlo_n_a lo_n_a lon_a 50
 vlo_p_a lo_p_a 0 {vlo}
@@ -52,6 +56,7 @@ set num_threads=1
 ac lin 51 27.5G 32.5G
 wrdata circuit_band.dat v(rfin_a) v(xa.xbody.c2) v(outp_a) v(outn_a) v(rfin_b) v(xb.xbody.c2) i(vshort_p_b) i(vshort_n_b)
 wrdata circuit_cross.dat v(outp_c) i(vshort_n_c) v(outn_d) i(vshort_p_d)
+wrdata circuit_load.dat i(vin_p_a) i(vin_n_a)
 * 1 to 100 GHz, for the output impedance, whose LO images reach past the band
 ac dec 40 1G 100G
 wrdata circuit_zout.dat v(outp_c) v(outn_d)
