@@ -6,7 +6,10 @@ CONFIGS := $(filter-out %.limits.toml,$(CONFIGS))
 SIM     := signoff sim signoff/enakora.toml
 
 .PHONY: function test pytest signoff blocks crossings clean layout layout-png plot-env datasheet-plots psnim \
-        twotone-record twotone-plot
+        twotone-record twotone-plot datasheet-tables
+
+comma := ,
+space := $(subst ,, )
 
 # main job: the whole circuit in transient at tt
 function:
@@ -85,6 +88,18 @@ datasheet-plots: layout plot-env
 psnim: layout plot-env
 	@set -e; $(call recorded_sim,build/signoff/psnim.tt,ac noise power,tt,--samples 0 )
 	$(PLOT_PY) doc/psnim.py build/signoff/psnim.tt build/psnim
+
+# the datasheet's tables (doc/characteristics.csv, doc/model_parameters.csv and the
+# generated tables of doc/datasheet.rst): every bench of the whole circuit at the
+# five corners on the extracted core, in one run; outside CI
+TABLE_BENCHES := ac noise stability function power loops twotone model
+datasheet-tables: layout
+	@set -e; out=build/signoff/datasheet.all; \
+	cmd="signoff sim -j 6 signoff/enakora.toml $(TABLE_BENCHES) --corner $(subst $(space),$(comma),$(DATASHEET_CORNERS)) --samples 0 --out $$out"; \
+	echo "$$cmd"; $$cmd; \
+	{ echo "command: $$cmd"; echo "date: $$(date -u '+%Y-%m-%d %H:%M UTC')"; \
+	  echo "commit: $$(git describe --always --dirty)"; } > $$out/command.txt
+	python3 doc/tables.py build/signoff/datasheet.all
 
 # the two-tone record, outside CI: one extracted two-tone transient at tt against
 # the model's IIP3, written to records/twotone_record.md; it fails, after writing

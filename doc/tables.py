@@ -1,0 +1,159 @@
+# ---------------------------------------------------------------------------
+# tables.py: generates doc/characteristics.csv and doc/model_parameters.csv,
+# and the datasheet's two generated tables, from one run of every bench
+# ---------------------------------------------------------------------------
+# Run by make datasheet-tables, never by CI: it reads the figures that each
+# bench printed (name = value, once) in the run folder that make wrote, at the
+# five corners, and writes
+#   doc/characteristics.csv   least, typical (tt) and greatest of each figure
+#   doc/model_parameters.csv  every parameter of the model's card at each corner
+# and puts the same two tables, as reStructuredText, between the marks
+# '.. generated: NAME' and '.. end generated: NAME' of doc/datasheet.rst.
+import csv
+import io
+import sys
+from pathlib import Path
+
+ROOT = Path(__file__).resolve().parents[1]
+sys.path.insert(0, str(ROOT))
+
+from measure import MeasureError
+from measure.model_fit import PARAMETERS
+
+CORNERS = ["tt", "slow_cold", "slow_hot", "fast_cold", "fast_hot"]
+DATASHEET = ROOT / "doc" / "datasheet.rst"
+
+# label, unit, bench, figure, where the figure comes from
+FIGURES = [
+    ("voltage gain at 30 GHz, switching LO (function)", "dB", "function", "gain_db", "extracted"),
+    ("voltage gain, least over the band, static LO", "dB", "ac", "gain_db", "extracted"),
+    ("voltage gain at 30 GHz, static LO", "dB", "ac", "gain_30g_db", "extracted"),
+    ("transducer power gain into the quad, least over the band", "dB", "model", "transducer_gain_db", "extracted"),
+    ("transducer power gain into the quad at 30 GHz", "dB", "model", "transducer_gain_30g_db", "extracted"),
+    ("noise figure, greatest over the band (.noise, static LO)", "dB", "noise", "nf_db", "extracted"),
+    ("noise figure at 30 GHz (.noise, static LO)", "dB", "noise", "nf_30g_db", "extracted"),
+    ("S11, greatest over the band", "dB", "ac", "s11_db", "extracted"),
+    ("balun phase error, greatest over the band", "deg", "ac", "phase_err_deg", "extracted"),
+    ("balun amplitude imbalance, greatest over the band", "dB", "ac", "imbalance_db", "extracted"),
+    ("IIP3, tones at 29.5 and 30.5 GHz", "dBm", "model", "iip3_dbm", "model"),
+    ("IIP3 of the transistors, -38 dBm tones, static LO", "dBm", "twotone", "iip3_dbm", "extracted"),
+    ("input 1 dB compression point at 30 GHz, static LO", "dBm", "model", "p1db_dbm", "extracted"),
+    ("model's gain at 30 GHz against the circuit's, switching LO", "dB", "model", "gain_err_db", "model"),
+    ("Rollett k, least from 1 to 60 GHz", "1", "stability", "k_min", "extracted"),
+    ("mu, least from 1 to 60 GHz", "1", "stability", "mu_min", "extracted"),
+    ("supply power, settled", "mW", "power", "p_mw", "extracted"),
+    ("Q1 collector current", "mA", "power", "ic_q1_ma", "extracted"),
+    ("greatest Vce at the operating point", "V", "power", "vce_max_v", "extracted"),
+    ("greatest Vce in the -25 dBm two-tone run", "V", "twotone", "vce_max_v", "extracted"),
+    ("start-up, 1 us supply ramp to 1% of the settled current", "us", "power", "settle_us", "extracted"),
+    ("phase margin of the bias_base loop", "deg", "loops", "loop_base_pm_deg", "extracted"),
+    ("phase margin of the bias_cascode loop", "deg", "loops", "loop_cascode_pm_deg", "extracted"),
+]
+
+
+def printed(folder, name):
+    """The one value that the bench's logs in FOLDER print as 'NAME = value'."""
+    if not folder.is_dir():
+        raise MeasureError(f"{folder}: no such run folder")
+    values = []
+    for log in sorted(folder.glob("*.log")):
+        for line in log.read_text(errors="replace").splitlines():
+            head, _, tail = line.partition("=")
+            if _ and head.strip() == name:
+                try:
+                    values.append(float(tail.split()[0]))
+                except (ValueError, IndexError):
+                    raise MeasureError(f"{log}: unparsed value in {line!r}") from None
+    if len(values) != 1:
+        raise MeasureError(f"{folder}: {len(values)} lines print {name}")
+    return values[0]
+
+
+def run_info(run):
+    record = run / "command.txt"
+    if not record.is_file():
+        raise MeasureError(f"{record}: no record of the run's command")
+    info = dict(line.split(": ", 1) for line in record.read_text().splitlines() if ": " in line)
+    for key in ("command", "date", "commit"):
+        if key not in info:
+            raise MeasureError(f"{record}: no {key}")
+    return info
+
+
+def figure(run, bench, name, corner):
+    return printed(run / "spec" / bench / corner, name)
+
+
+def characteristics(run):
+    rows = []
+    for label, unit, bench, name, source in FIGURES:
+        values = {corner: figure(run, bench, name, corner) for corner in CORNERS}
+        least = min(values, key=values.get)
+        greatest = max(values, key=values.get)
+        rows.append([label, unit, f"{values[least]:.4g}", f"{values['tt']:.4g}", f"{values[greatest]:.4g}",
+                     least, greatest, source, f"{bench}.{name}"])
+    return ["figure", "unit", "min", "typ", "max", "corner of min", "corner of max", "from", "bench figure"], rows
+
+
+def parameters(run):
+    rows = []
+    for name, unit, meaning in PARAMETERS:
+        values = [figure(run, "model", f"param_{name}", corner) for corner in CORNERS]
+        rows.append([name, unit, meaning] + [f"{value:.5g}" for value in values])
+    return ["parameter", "unit", "meaning"] + CORNERS, rows
+
+
+def csv_text(header, rows):
+    out = io.StringIO()
+    writer = csv.writer(out, lineterminator="\n")
+    writer.writerow(header)
+    writer.writerows(rows)
+    return out.getvalue()
+
+
+def rst_table(header, rows, widths):
+    lines = [".. csv-table::", "   :header-rows: 1", f"   :widths: {' '.join(str(w) for w in widths)}", ""]
+    lines += ["   " + line for line in csv_text(header, rows).splitlines()]
+    return "\n".join(lines)
+
+
+def put(text, name, block):
+    begin, end = f".. generated: {name}", f".. end generated: {name}"
+    if text.count(begin) != 1 or text.count(end) != 1 or text.index(begin) > text.index(end):
+        raise MeasureError(f"{DATASHEET}: the marks of {name} are not there once each, in order")
+    head, rest = text.split(begin)
+    _, tail = rest.split(end)
+    return f"{head}{begin}\n\n{block}\n\n{end}{tail}"
+
+
+def main(run):
+    run = Path(run)
+    info = run_info(run)
+    note = [f"# generated by doc/tables.py (make datasheet-tables); do not edit.",
+            f"# Run: {info['command']}, {info['date']}, commit {info['commit']}.",
+            "# fe_core is Magic's extraction of the drawn layout; bias blocks, coils and quad are schematics.",
+            "# 'from' says whether a figure is the extracted circuit's or the behavioural model's."]
+    char_header, char_rows = characteristics(run)
+    (ROOT / "doc" / "characteristics.csv").write_text("\n".join(note) + "\n" + csv_text(char_header, char_rows))
+    par_header, par_rows = parameters(run)
+    (ROOT / "doc" / "model_parameters.csv").write_text("\n".join(note[:3]) + "\n" + csv_text(par_header, par_rows))
+
+    text = DATASHEET.read_text()
+    stamp = f"Generated by doc/tables.py from ``{info['command']}`` of {info['date']} (commit {info['commit']})."
+    text = put(text, "characteristics",
+               stamp + "\n\n" + rst_table(char_header[:8], [row[:8] for row in char_rows], [34, 6, 7, 7, 7, 10, 10, 9]))
+    text = put(text, "model parameters",
+               stamp + "\n\n" + rst_table(par_header, par_rows, [8, 8, 30, 9, 9, 9, 9, 9]))
+    DATASHEET.write_text(text)
+    print(f"tables: wrote doc/characteristics.csv, doc/model_parameters.csv and the tables of {DATASHEET.name}")
+
+
+if __name__ == "__main__":
+    if len(sys.argv) != 2:
+        print("usage: tables.py RUN_FOLDER", file=sys.stderr)
+        sys.exit(2)
+    try:
+        main(sys.argv[1])
+    except (MeasureError, OSError) as error:
+        print(f"tables: {error}", file=sys.stderr)
+        sys.exit(1)
