@@ -6,7 +6,8 @@ reviewers who had no part in it, each working concrete cases through it. The tab
 holds each fault that was shown with a failing case, with its severity, the fix, and
 the test or run that covers it. R1 to R9 come from the first reading; S1 and S2 from
 a second one, taken along with the first circuit; T1 to T5 from a third, before the
-core was drawn and the model built.
+core was drawn and the model built. Every row is now closed by the test or run named
+in its last column.
 
 .. list-table::
    :header-rows: 1
@@ -92,7 +93,8 @@ core was drawn and the model built.
        phase of the 30 GHz compression run, and its IM3 follows the full
        magnitude.
      - tests/test_tones.py (complex fit, and the 5.3 dB error of a magnitude-only
-       fit); the model is not built yet
+       fit); tests/test_model_fit.py (k3 back from a simulated model within 0.1 %
+       and 0.05 deg); the model bench's iip3 row at every corner
    * - S2
      - The one configuration is of kind models, so after the core is drawn every
        extracted row would still be judged on the schematic; 15 fF at the balun's
@@ -109,12 +111,15 @@ core was drawn and the model built.
        so a model fitted to them agrees with the circuit by construction; and the
        static-LO AC gain sits 0.7 to 1.5 dB below the switching-LO transient gain.
      - High
-     - The model carries the balun's output impedance and drives the real quad; the
-       agreement row compares switching-LO transient gains of model and extracted
-       circuit at a level no fit uses; the model fault shrinks the degeneration
-       coils.
-     - model_gain_agreement and the model fault; not built yet, listed in
-       signoff/pending
+     - The model carries each output's impedance and the two cross admittances
+       between the outputs, and drives the real quad; the agreement row compares
+       switching-LO transient gains of model and extracted circuit at a level no
+       fit uses. Degeneration coils ten times small were tried as the model fault
+       and left the intercept above -18 dBm at every corner tried (Enakora design
+       failures, section 8), so the planted model fault is the tail's sense
+       resistor drawn at a quarter of its width.
+     - model_gain_agreement at every corner; the planted fault tail_sense_width,
+       which the iip3 row catches
    * - T2
      - Each femtofarad at the balun's tail adds 0.1 to 0.2 deg of phase error, and
        the tail had no capacitance budget although it runs out to both coils.
@@ -150,4 +155,5 @@ core was drawn and the model built.
      - The intercept comes from -41 and -38 dBm runs whose IM3 slope must lie
        within 3 plus or minus 0.2; the -25 dBm run stays for the Vce stress; the
        model's compression fit uses only levels where the cubic holds.
-     - twotone_iip3 with its slope check; the model's fit residual (not built yet)
+     - twotone_iip3 with its slope check; the model bench's cubic residual (at most
+       0.1 dB and 1 deg on the four levels from -40 to -29 dBm, or it fails)

@@ -60,7 +60,10 @@ figure is on the extracted core: fe_core is Magic's C-only extraction of the dra
 layout, while the bias blocks, coils and quad are schematics. signoff/core.toml
 passes (DRC clean, LVS matched, the noise figure met at every corner, the layout
 fault caught). The phase error with mismatch is the worst of 30 fixed-seed samples
-at tt. The IIP3 and model rows wait for the behavioural model.
+at tt. The IIP3 row and the model's gain agreement are the behavioural model's,
+fitted at each corner on the extracted circuit by the model bench; both planted
+circuit faults are caught. The whole datasheet, with min, typ and max over the
+corners, is doc/datasheet.rst (Enakora datasheet).
 
 | row | limit | tt | slow_cold | slow_hot | fast_cold | fast_hot |
 |---|---|---|---|---|---|---|
@@ -76,8 +79,8 @@ at tt. The IIP3 and model rows wait for the behavioural model.
 | Vce at the operating point (V) | <= 1.5 | 1.12 | 1.15 | 1.10 | 1.21 | 1.18 |
 | Vce in the two-tone run (V) | <= 1.5 | 1.33 | 1.36 | 1.26 | 1.43 | 1.30 |
 | start-up (us) | <= 10 | 1.75 | 2.26 | 3.01 | 1.35 | 1.44 |
-| IIP3 on the model (dBm) | >= -18 | open | open | open | open | open |
-| model gain against extracted (dB) | <= 1.0 | open | open | open | open | open |
+| IIP3 on the model (dBm) | >= -18 | -5.57 | -8.48 | 0.71 | -7.43 | -8.00 |
+| model gain against extracted (dB) | <= 1.0 | 0.046 | 0.077 | 0.078 | 0.027 | 0.027 |
 | noise figure, band, stretch (dB) | <= 3.5 at tt | 2.22 | | | | |
 | amplitude imbalance, stretch (dB) | <= 0.5 at tt | 0.22 | | | | |
 
@@ -119,6 +122,17 @@ Tones of -25 dBm read 4 to 9 dB lower, because they lie past the onset of IM3 ne
 -28 dBm per tone, where the balun's pair runs out of tail current (Enakora design
 failures, section 7). The -25 dBm run sets the two-tone Vce row.
 
+The model's intercept is read on the model, into 100 ohm a side, from a complex
+third-order term fitted on four levels of a 30 GHz compression run of the extracted
+circuit, whose residual must stay within 0.1 dB and 1 deg. It lies within 0.31 dB of
+the transistors' -38 dBm two-tone figure at every corner but slow_hot, where it
+reads 0.71 against -1.59 dBm, the corner where the two-tone product sits in a
+partial null (Enakora design failures, 7.4). The one-off two-tone record at tt, with
+-41 and -35 dBm tones over four whole beats, gives the transistors -6.15 dBm against
+the model's -5.57 dBm (records/twotone_record.md). The planted model fault draws the
+tail's sense resistor at a quarter of its width; on a copy with its patch the model
+bench read -23.7 dBm at tt, against the row's -18 dBm.
+
 The noise figure is an estimate from .noise with the quad held by a static LO,
 because ngspice has no periodic noise analysis. The two bias-loop margins are taken
 with each loop opened inside the whole circuit (benches/loops.sp). The crossings of
@@ -141,8 +155,13 @@ power, noise, loops and twotone benches at the crossings of the ranges
 (crossings/crossings.toml).
 `make datasheet-plots` runs the ac, noise and stability benches at each corner and
 draws the datasheet's curves into doc/plots/; `make psnim` compares the noise figure
-and S11 at tt with and without Cex (doc/psnim.csv). Both draw with matplotlib from
-a venv under build/ (`make plot-env`), which CI does not use.
+and S11 at tt with and without Cex (doc/psnim.csv); `make datasheet-tables` runs
+every bench of the whole circuit at the five corners and writes the datasheet's
+tables (doc/characteristics.csv, doc/model_parameters.csv and the generated tables
+of doc/datasheet.rst); `make twotone-record` runs one extracted two-tone transient
+at tt against the model's IIP3 (records/twotone_record.md) and `make twotone-plot`
+draws its spectra. The plots draw with matplotlib from a venv under build/ (`make
+plot-env`), which CI does not use.
 
 `.ci/run` installs what the tests use (make and patch from Debian, pytest from PyPI)
 and then calls `make test`. It passes with an empty HOME, and took 61 to 67 s
@@ -165,17 +184,18 @@ The project needs these tools on the machine:
 |---|---|
 | cells/ | the circuit, one block a file |
 | layout/ | the Magic script that draws fe_core and its three helpers |
-| benches/ | ngspice decks (ac, noise, stability, power, loops, twotone, function), their post scripts, and block benches in blocks/ |
-| measure/ | noise figure, mixed-mode k and mu, tone phasors, intercepts and slopes, settling, kick ringing, and the reader of the netlist that ran |
+| benches/ | ngspice decks (ac, noise, stability, power, loops, twotone, function), their post scripts, block benches in blocks/, the model's command bench model.py with its decks in model/, and the two-tone record's decks |
+| model/ | the behavioural model, enakora.va, which the model bench compiles with OpenVAF |
+| records/ | the two-tone record, its generator, its configuration and its plot's generator |
+| measure/ | noise figure, mixed-mode k and mu, tone phasors, intercepts and slopes, settling, kick ringing, the reader of the netlist that ran, and the model's fits |
 | tests/ | pytest cases with known answers; tests/cases/ holds their inputs, tests/faults/ the planted faults |
 | signoff/ | the two configurations, the locked rows and corners, and the pending list |
 | crossings/ | the configuration of the crossings runs, with its own corners; CI does not run it |
-| doc/ | the design review table, what its tests showed, the design failures, the layout picture; the datasheet's plots in doc/plots/ and the PSNIM table doc/psnim.csv, with their generators |
+| doc/ | the datasheet, the design review table, what its tests showed, the design failures, the layout picture; the datasheet's plots in doc/plots/, its tables and the PSNIM table, with their generators |
 
 ## 5. Open items
 
-signoff/pending lists what is not built yet, and CI prints it: the behavioural
-model with the IIP3 and agreement rows, the two-tone record, the model-moving
-circuit fault and the datasheet. Two mismatch findings stay open (Enakora design
-failures, 5.4 and 5.5): one bias draw in 300 stalls both loops at slow_hot, and
-Q1's current spreads wide over the samples, which no row judges.
+signoff/pending is empty: every row, cell and fault of the specification is built,
+and every row is met at every corner. Two mismatch findings stay open (Enakora
+design failures, 5.4 and 5.5): one bias draw in 300 stalls both loops at slow_hot,
+and Q1's current spreads wide over the samples, which no row judges.

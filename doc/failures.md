@@ -306,3 +306,59 @@ the checked slope is 2.84, inside the band by 0.04. The intercept there rises fr
 -8.41 dBm at -47 dBm through -8.32 and -8.16 dBm to -7.91 dBm at -38 dBm, with
 slopes of 2.94, 2.90 and 2.84 (scratch copies of the twotone deck at slow_cold,
 0.05 ps step, reltol 1e-7), so the -38 dBm figure reads about 0.5 dB high there.
+
+## 8. Behavioural model
+
+Figures come from the model bench (`signoff sim signoff/enakora.toml model`) on the
+extracted core on 2026-12-21, at tt unless another corner is named, and from
+scratch copies of its decks and of the model's fits run on that bench's data.
+
+8.1 **The output alone was not a Norton source.** The first model drove the quad
+from each output's own Norton current and impedance. Its static-LO gain at 30 GHz
+read 22.38 dB against the circuit's 22.11 dB, and the n side's imbalance and phase
+error twice the circuit's. With one output driven and the other shorted, the
+current into the shorted output was 23 % of the driven output's own admittance
+(3 % the other way): the collector's voltage reaches Q3's base through Cf and the
+pair turns it into current on both sides. The model now carries the two cross
+admittances, each a lag-basis fit over the band, and its static-LO gain reads
+22.09 dB.
+
+8.2 **Three lag terms could not follow the LNA's group delay.** v(c2)/v(rfin) has
+26 ps of group delay across the band at a nearly flat 19.0 to 19.25 dB. A fit with
+the LNA's three lag terms at 30 GHz left 0.38 dB and 0.5 deg over the band, 0.2 dB
+at 30 GHz; a second-order all-pass ahead of it or a basis of 30 GHz resonators left
+0.13 to 0.37 dB. Five lag terms leave 0.013 dB and 0.28 deg, and the fit error is
+printed at every corner (lna_fit_err_db).
+
+8.3 **The output network's fit stopped in a network that had lost a branch.** At
+fast_cold and fast_hot the bench failed: the output impedance fit was 5.6 % and
+5.2 % off in the band. The fit had run lt down to 1e-150 H or rt to 1e-300 ohm,
+where the steps become too small to settle, and the start that led to the physical
+network (about 0.55 pF, 29 fF, 145 ohm and 0.42 nH on the n side, the collector's
+load coil and resistor) was dropped because it had not settled within 400 steps.
+The fit now holds every element inside bounds far wider than any output's, runs up
+to 2000 steps and judges each start where it stops. The in-band error is then 0.5 %
+on the n side and 1.6 to 3.7 % on the p side, whose feedback through Cf the five
+elements follow least well; over 1 to 100 GHz the p side stays up to 24 % off. The
+bench fails past 5 % in the band or 25 % rms over the range, and prints both.
+
+8.4 **The quad's own distortion would be counted twice.** The third-order term is
+fitted on the circuit driving the quad, so it holds the quad's distortion too. The
+model into the static-LO quad read -7.89 dBm against -5.61 dBm into 100 ohm from
+each output (the tt card, its two-tone deck rerun with the quad in place). The
+model's intercept is read into the resistors; the two-tone record drives the same
+load.
+
+8.5 **Degeneration coils ten times small did not fail the intercept row.** The
+slip first chosen for the model's circuit fault was Ldp and Ldn at 16 pH. Its cubic
+intercept from the compression run (the four levels from -40 to -29 dBm) read
+-15.9 dBm at tt, -12.7 dBm at slow_cold and -17.0 dBm at fast_hot, above the
+specification's -18 dBm; with the coils at 0.16 pH it read -16.7 and -17.6 dBm at
+tt and fast_hot. Why the pair stays this linear without its coils was not run
+down. The design was not changed.
+The planted fault is instead the tail's sense resistor drawn 0.5 um wide, the
+width of the other feeds in bias_cascode, at the length computed for 2 um: the
+tail falls to a quarter, the cubic intercept to -21.8, -22.6 and -21.1 dBm at tt,
+slow_cold and fast_hot, and the model bench at tt read -23.7 dBm with its gain
+agreement still 0.05 dB. The gain at 30 GHz stays 18.4 dB, so only the intercept
+row catches it.

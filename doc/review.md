@@ -10,8 +10,9 @@ fast_cold, fast_hot.
 
 ## 1. Findings
 
-Every finding below is covered by its run, except T1, which comes with the
-behavioural model.
+Every finding below is covered by its run. The figures of S1, T1 and the model's
+part of T5 come from `make datasheet-tables` of 2026-12-21 (every bench of the whole
+circuit at the five corners, the same benches that CI runs).
 
 | finding | test or run | what it showed |
 |---|---|---|
@@ -24,13 +25,13 @@ behavioural model.
 | R7, stability that AC alone can't see | stability: differential and common-mode k and mu, kicks at six nodes with the quad attached; loops: both bias loops opened inside the whole circuit | k is 317 or more and mu 1.84 or more; the common mode's mu is 1.86 or more. Ringing 1 to 2 ns after a kick is at most 0.012 of the first response. The bias loops keep 53.2 and 97.9 degrees of margin or more. |
 | R8, noise share of the balun | noise: each block's share of the output noise at 30 GHz, blocks found by the nets each device touches | At tt the LNA gives 29.7%, the balun 7.2%, the quad 2.1% and the bias 0.003%; at slow_hot 37.9%, 11.4%, 2.4% and 0.004%. The balun's share rose from 4.8% and 7.8% with the Nx=4 pair. |
 | R9, cascode base headroom | power: Q1's base-collector voltage and Q2's Vce | Q1's base-collector is at most 0.17 V forward (slow_cold). Q2's Vce is 1.12, 1.15, 1.10, 1.16 and 1.09 V. |
-| S1, IIP3 from compression alone | tests/test_tones.py | A third-order term turned 73 degrees reads 5.3 dB high from a magnitude-only fit; the complex fit finds it exactly. The model that will use it is not built yet. |
+| S1, IIP3 from compression alone | tests/test_tones.py; tests/test_model_fit.py; the model bench's iip3 row | A third-order term turned 73 degrees reads 5.3 dB high from a magnitude-only fit; the complex fit finds it exactly, and a simulated model gives its k3 back within 0.1 % and 0.05 deg. On the extracted circuit the fitted term is turned 90 degrees from the linear one at tt, and from -17 to 117 degrees over the corners. The model's intercept is -5.57, -8.48, 0.71, -7.43 and -8.00 dBm; the cubic of the compression run alone gives -5.35, -8.48, 0.97, -7.42 and -7.96 dBm. |
 | S2, extracted rows judged on schematics | signoff/core.toml (kind analog); fe_core's layout key in signoff/enakora.toml; the core_extracted row; the layout fault q4_emitter_strap | core passes: no DRC error, LVS matched, and the noise figure on the extraction is 2.22, 1.99, 3.31, 1.36 and 2.32 dB. core_extracted is 1 at every corner, and the fault is caught by LVS ("port degn lacks 1 npn13g2 emitter"). |
-| T1, model agreement by construction | model_gain_agreement and the model fault | Not built yet; listed in signoff/pending. |
+| T1, model agreement by construction | model_gain_agreement; the planted fault tail_sense_width | The model's switching-LO gain at 30 GHz, driving the real quad beside the extracted circuit in one transient at -40 dBm, differs from the circuit's by 0.046, 0.077, 0.078, 0.027 and 0.027 dB; the static-LO gains of the same corners differ from the switching ones by 0.8 to 1.5 dB. Without the cross admittances between the outputs the static-LO gain read 0.27 dB high at tt (Enakora design failures, 8.1). The fault takes the model's intercept to -23.7 dBm at tt (model bench on a copy with its patch, 2026-12-21). |
 | T2, tail capacitance | tail_wire; phase_error_3sigma and its slow_hot twin | The tail carries 1.66 fF of extracted wiring against its 6 fF budget. Mean plus three sigma of the phase error is 3.63 deg at tt (worst sample 3.18 deg) and 3.42 deg at slow_hot. |
 | T3, loop margins on real loads | loops (bias_loop_base_margin, bias_loop_cascode_margin) | 72.9, 69.8, 89.1, 53.2 and 71.7 deg for bias_base; 101.3, 107.9, 108.2, 97.9 and 103.3 deg for bias_cascode. |
 | T4, probes and noise map on a flat extraction | tests/test_netlist.py, tests/test_devices.py; power, twotone and noise on the extraction | The tests fail a missing or unlisted npn13G2, a noise generator that touches no marked net and a block with no noise. On the extraction every device is found and each block's share is above zero at every corner. |
-| T5, intercept past the IM3 onset | twotone_iip3 with its slope check | See section 2. |
+| T5, intercept past the IM3 onset | twotone_iip3 with its slope check; the model bench's cubic residual | See section 2. The model's third-order term is fitted on the four levels from -40 to -29 dBm, where its residual is at most 0.0019 dB and 0.0077 deg; the compression run goes on to the 1 dB point, -19.58, -19.06, -18.28, -20.32 and -19.83 dBm. |
 
 ## 2. Figures that bear on later work
 
