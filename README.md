@@ -173,6 +173,7 @@ The project needs these tools on the machine:
 |---|---|
 | signoff | the project's sign-off: it runs the benches at every corner and judges each row. Its last line is the verdict, and only SIGNOFF PASS is signed off. |
 | ngspice 45 | every bench, with the kit's OSDI models |
+| OpenVAF | compiles the behavioural model, model/enakora.va, in the model bench and its tests |
 | Magic 8.3 | draws fe_core from the kit's generators |
 | KLayout's Python module ($PYTHON_EXE) | the kit's npn13G2 PCells, EXTBlock on the rppd cells, the layout picture |
 | IHP SG13G2 kit under $PDK_ROOT | device models, generators and rule decks |
