@@ -4,15 +4,16 @@
 # At one corner, on the netlist that signoff gives ($SIGNOFF_NETLIST: the drawn
 # core's extraction, the schematics of the bias blocks and the quad):
 #   1. characterise the circuit: AC over the band with the static LO (S11, the
-#      gain to c2, the Norton currents at the outputs, and from 1 to 100 GHz the
-#      output impedance), .noise, and a 30 GHz single-tone compression run at
-#      eight levels;
+#      gain to c2, the power into the quad, the Norton currents at the outputs,
+#      the cross admittances between them, and from 1 to 100 GHz each output's
+#      impedance), .noise, and a 30 GHz single-tone compression run at eight
+#      levels;
 #   2. fit the model's parameters (measure.model_fit) and write its card;
 #   3. compile model/enakora.va with OpenVAF into this run's folder and run the
-#      model: its small-signal figures, its two-tone intercept with tones at 29.5
-#      and 30.5 GHz, and, in one transient beside the extracted circuit, its
-#      30 GHz gain with the switching LO at -40 dBm, a level and a run that no
-#      fit uses.
+#      model: its small-signal figures into the quad, its two-tone intercept with
+#      tones at 29.5 and 30.5 GHz into 100 ohm a side, and, in one transient
+#      beside the extracted circuit, its 30 GHz gain with the switching LO at
+#      -40 dBm, a level and a run that no fit uses.
 # Every ngspice run and every fit must succeed, or the bench exits non-zero.
 import os
 import subprocess
@@ -26,9 +27,10 @@ import numpy as np
 
 from measure import MeasureError
 from measure.data import read_raw, read_table, show
-from measure.model_fit import (BALUN_ORDER, CROSS_ORDER, LNA_ORDER, NAMES, allpass_pair, balun_imbalance, compression_point, cubic_residual, emf_to_u,
-                               fit_lag_gain, fit_output_network, fit_series_rlc, input_noise, lag_gain,
-                               model_card, output_network, series_rlc, third_order)
+from measure.model_fit import (BALUN_ORDER, CROSS_ORDER, LNA_ORDER, NAMES, allpass_pair, balun_imbalance,
+                               compression_point, cubic_residual, emf_to_u, fit_lag_gain, fit_output_network,
+                               fit_series_rlc, input_noise, lag_gain, model_card, output_network, series_rlc,
+                               third_order)
 from measure.netlist import defined_cells, expand, without_cells
 from measure.noise import BOLTZMANN, T0, block_shares, device_totals, noise_figure_db, prefix_owner
 from measure.tones import (available_dbm, cubic_iip3_amplitude, fit_cubic, iip3_dbm, phasor,
@@ -117,7 +119,10 @@ def characterise(run, header, netlist):
         out = phasor(waves["x"], waves["outp"] - waves["outn"], F0, *WINDOW)
         drive.append(abs(emf))
         output.append(out * abs(emf) / emf)       # the drive's own phase taken out
-    return band, wide, cross, noise, spot, np.array(drive), np.array(output)
+    drive = np.array(drive)
+    if np.max(np.abs(available_dbm(drive) - np.array(LEVELS))) > 0.01:
+        raise MeasureError(f"the compression run's levels {np.round(available_dbm(drive), 2)} are not {LEVELS} dBm")
+    return band, wide, cross, noise, spot, drive, np.array(output)
 
 
 def fit(band, wide, cross, noise, spot, drive, output):
@@ -202,7 +207,7 @@ def fit(band, wide, cross, noise, spot, drive, output):
     params.update(k3r=float(k3.real), k3i=float(k3.imag))
     figures["iip3_cubic_dbm"] = float(available_dbm(cubic_iip3_amplitude(a1, a3)))
     gain_db = 20 * np.log10(np.abs(output) / (drive / 2))
-    figures["p1db_dbm"] = float(compression_point(np.array(LEVELS, float), gain_db,
+    figures["p1db_dbm"] = float(compression_point(available_dbm(drive), gain_db,
                                                   float(20 * np.log10(abs(a1) * 2))))
     return params, figures
 
@@ -236,6 +241,8 @@ def main():
     # the transducer power gain into the quad: its power over the 1 V source's
     # available 1 / (8 Rs)
     load = read_table(run / "circuit_load.dat", ["ip*", "in*"])
+    if not np.allclose(load["x"], band["x"], rtol=1e-9):
+        raise MeasureError("the quad's currents and the band differ in frequency")
     power = 0.5 * np.real(band["outp_a"] * np.conj(load["ip"]) + band["outn_a"] * np.conj(load["in"]))
     if np.any(power <= 0):
         raise MeasureError("the quad takes no power at some frequency of the band")
