@@ -30,7 +30,7 @@ sys.path.insert(0, str(ROOT))
 import numpy as np
 
 from measure import MeasureError
-from measure.data import extreme, read_table
+from measure.data import extreme, read_table, run_record
 from measure.netlist import expand, extracted, flatten, parse
 from measure.noise import noise_figure_db, worst_nf_db
 
@@ -49,17 +49,6 @@ def printed(text, name, where):
     if len(values) != 1:
         raise MeasureError(f"{where}: {len(values)} lines print {name}")
     return float(values[0])
-
-
-def run_info(run):
-    record = run / "command.txt"
-    if not record.is_file():
-        raise MeasureError(f"{record}: no record of the run's command")
-    info = dict(line.split(": ", 1) for line in record.read_text().splitlines() if ": " in line)
-    for key in ("command", "date", "commit"):
-        if key not in info:
-            raise MeasureError(f"{record}: no {key}")
-    return info
 
 
 def find_cex(cells_text):
@@ -211,7 +200,7 @@ ROWS = [("nf_band_db", "noise figure worst over 27.5 to 32.5 GHz", "dB"),
 
 
 def main(run, work):
-    info = run_info(run)
+    info = run_record(run)
     date = info["date"].split()[0]
     words, wiring = prepare(run, work)
     folders = [work / variant / bench for variant in VARIANTS for bench in BENCHES]

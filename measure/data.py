@@ -119,3 +119,15 @@ def show(name, value):
     if not math.isfinite(value):
         raise MeasureError(f"{name}: not a number")
     print(f"{name} = {value:.6g}")
+
+
+def run_record(folder):
+    """command, date and commit of a run folder, as the Makefile wrote them to command.txt after the run."""
+    record = Path(folder) / "command.txt"
+    if not record.is_file():
+        raise MeasureError(f"{record}: no record of the run's command")
+    info = dict(line.split(": ", 1) for line in record.read_text().splitlines() if ": " in line)
+    for key in ("command", "date", "commit"):
+        if key not in info:
+            raise MeasureError(f"{record}: no {key}")
+    return info

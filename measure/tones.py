@@ -7,12 +7,8 @@ from . import MeasureError
 from .data import finite
 
 
-def phasor(time, wave, freq, start, stop, points_per_period=64):
-    """Complex amplitude of FREQ in WAVE over [start, stop], a whole number of its periods.
-
-    The waveform is resampled onto a uniform grid first, since ngspice's
-    time steps are uneven. The result is A where wave ~ Re(A exp(j 2 pi f t)).
-    """
+def _window(time, wave, start, stop):
+    """TIME and WAVE checked: finite, one shape, time rising, [start, stop] inside the run."""
     time, wave = finite(time, "time"), finite(wave, "waveform")
     if time.shape != wave.shape or time.ndim != 1:
         raise MeasureError("time and waveform differ in shape")
@@ -20,6 +16,16 @@ def phasor(time, wave, freq, start, stop, points_per_period=64):
         raise MeasureError("time does not rise")
     if start < time[0] - 1e-15 or stop > time[-1] + 1e-15 or stop <= start:
         raise MeasureError(f"window {start:g} to {stop:g} s is outside the run ({time[0]:g} to {time[-1]:g} s)")
+    return time, wave
+
+
+def phasor(time, wave, freq, start, stop, points_per_period=64):
+    """Complex amplitude of FREQ in WAVE over [start, stop], a whole number of its periods.
+
+    The waveform is resampled onto a uniform grid first, since ngspice's
+    time steps are uneven. The result is A where wave ~ Re(A exp(j 2 pi f t)).
+    """
+    time, wave = _window(time, wave, start, stop)
     periods = (stop - start) * freq
     if abs(periods - round(periods)) > 1e-6 * max(1.0, periods) or round(periods) < 1:
         raise MeasureError(f"window holds {periods:.6g} periods of {freq:g} Hz, not a whole number")
@@ -118,13 +124,7 @@ def spectrum_dbm(time, wave, start, stop, step, resistance=50.0):
     level there. Over whole periods of every tone, as over whole beats of two
     tones, the periodic Hann window leaks into the two neighbouring bins only.
     """
-    time, wave = finite(time, "time"), finite(wave, "waveform")
-    if time.shape != wave.shape or time.ndim != 1:
-        raise MeasureError("time and waveform differ in shape")
-    if np.any(np.diff(time) <= 0):
-        raise MeasureError("time does not rise")
-    if start < time[0] - 1e-15 or stop > time[-1] + 1e-15 or stop <= start:
-        raise MeasureError(f"window {start:g} to {stop:g} s is outside the run ({time[0]:g} to {time[-1]:g} s)")
+    time, wave = _window(time, wave, start, stop)
     if not step > 0:
         raise MeasureError("step: must be positive")
     steps = (stop - start) / step

@@ -32,7 +32,7 @@ import matplotlib.pyplot as plt
 import numpy as np
 
 from measure import MeasureError
-from measure.data import extreme, read_table
+from measure.data import extreme, read_table, run_record
 from measure.mixedmode import differential, mu, rollett_k
 from measure.netlist import expand, extracted
 from measure.noise import noise_figure_db
@@ -63,18 +63,6 @@ def agree(curve_value, log, name, tolerance):
     bench_value = printed(log, name)
     if abs(curve_value - bench_value) > tolerance:
         raise MeasureError(f"{log}: {name} printed {bench_value:.6g}, the curve gives {curve_value:.6g}")
-
-
-def run_info(folder):
-    """command, date and commit of a run folder, as the Makefile recorded them after the run."""
-    record = folder / "command.txt"
-    if not record.is_file():
-        raise MeasureError(f"{record}: no record of the run's command")
-    info = dict(line.split(": ", 1) for line in record.read_text().splitlines() if ": " in line)
-    for key in ("command", "date", "commit"):
-        if key not in info:
-            raise MeasureError(f"{record}: no {key}")
-    return info
 
 
 def bench_dir(folder, bench, run):
@@ -162,7 +150,7 @@ def band_plot(data, key, ylabel, title, name, date, limit=None):
 
 def main(prefix):
     folders = {corner: Path(f"{prefix}.{corner}") for corner in CORNERS}
-    infos = {corner: run_info(folder) for corner, folder in folders.items()}
+    infos = {corner: run_record(folder) for corner, folder in folders.items()}
     ac = {corner: checked_ac(bench_dir(folder, "ac", corner)) for corner, folder in folders.items()}
     noise = {corner: checked_noise(bench_dir(folder, "noise", corner)) for corner, folder in folders.items()}
     stability = {corner: checked_stability(bench_dir(folder, "stability", corner))
