@@ -164,8 +164,10 @@ draws its spectra. The plots draw with matplotlib from a venv under build/ (`mak
 plot-env`), which CI does not use.
 
 `.ci/run` installs what the tests use (make and patch from Debian, pytest from PyPI)
-and then calls `make test`. It passes with an empty HOME, and took 61 to 67 s
-in the four clean-clone runs of 2026-12-21.
+and then calls `make test`. It passes with an empty HOME: on a clean clone of
+commit 44f89f7 on 2026-12-21 it took 4 min 44 s (86 pytest cases, SIGNOFF PASS core,
+SIGNOFF PASS enakora), most of it the model bench and its planted fault at the five
+corners.
 
 The project needs these tools on the machine:
 
