@@ -37,6 +37,7 @@ from measure.tones import (available_dbm, cubic_iip3_amplitude, fit_cubic, iip3_
                            two_tone_levels)
 
 DECKS = ROOT / "benches" / "model"
+NOISE_DECK = ROOT / "benches" / "noise.sp"     # the noise bench's deck, run as it is
 MODEL = ROOT / "model" / "enakora.va"
 BAND = (27.5e9, 32.5e9)
 F0 = 30e9                     # the model's centre: its k3 and all-pass are set here
@@ -70,19 +71,20 @@ def environment():
     return run, header, netlist
 
 
-def write_circuit(run, netlist):
-    """The IP, the quad and the reference source, less every cell that signoff's netlist defines."""
-    given = defined_cells(netlist.read_text())
-    text = without_cells(expand(ROOT / "benches" / "parts.sp"), given)
-    (run / "circuit.spice").write_text("* the project's cells less those of " + netlist.name + "\n" + text + "\n")
-
-
 def simulate(run, header, netlist, deck, extra=()):
-    """Run benches/model/DECK in RUN after the corner's header, the given cells and the circuit."""
-    lines = [f"* {deck}", f".include {header}", f".include {netlist}", ".include circuit.spice"]
+    """Run the deck DECK in RUN on the corner's header and the cells that signoff gives.
+
+    The deck is expanded with its includes, and every cell that signoff's
+    netlist defines (the drawn core's extraction, the schematics it lists) is
+    taken out of it, so that the core runs as its extraction, as in the deck
+    benches; EXTRA files follow the netlist.
+    """
+    text = expand(deck)
+    given = set(defined_cells(netlist.read_text())) & set(defined_cells(text))
+    body = without_cells(text, given).splitlines()[1:]
+    lines = [f"* {deck.name}, with the cells of {netlist.name}", f".include {header}", f".include {netlist}"]
     lines += [f".include {name}" for name in extra]
-    body = (DECKS / deck).read_text().splitlines()[1:]
-    path = run / deck
+    path = run / deck.name
     path.write_text("\n".join(lines + body) + "\n")
     log = run / (path.stem + ".log")
     with open(log, "w") as out:
@@ -92,7 +94,7 @@ def simulate(run, header, netlist, deck, extra=()):
            if line.lower().startswith("error") or "simulation interrupted" in line.lower()
            or "no simulations run" in line.lower() or "timestep too small" in line.lower()]
     if done.returncode != 0 or bad:
-        raise MeasureError(f"model bench: {deck} failed (exit {done.returncode}): {' / '.join(bad[:3])}")
+        raise MeasureError(f"model bench: {deck.name} failed (exit {done.returncode}): {' / '.join(bad[:3])}")
 
 
 def at(freq, values, where):
@@ -103,15 +105,15 @@ def at(freq, values, where):
 
 
 def characterise(run, header, netlist):
-    """The circuit's figures from circuit_ac.sp, circuit_noise.sp and circuit_compression.sp."""
-    for deck in ("circuit_ac.sp", "circuit_noise.sp", "circuit_compression.sp"):
+    """The circuit's figures from circuit_ac.sp, the noise bench's own deck and circuit_compression.sp."""
+    for deck in (DECKS / "circuit_ac.sp", NOISE_DECK, DECKS / "circuit_compression.sp"):
         simulate(run, header, netlist, deck)
     band = read_table(run / "circuit_band.dat", ["rfin_a*", "c2_a*", "outp_a*", "outn_a*",
                                                   "rfin_b*", "c2_b*", "ip_b*", "in_b*"])
     wide = read_table(run / "circuit_zout.dat", ["zp*", "zn*"])
     cross = read_table(run / "circuit_cross.dat", ["vp*", "in*", "vn*", "ip*"])
-    noise = read_table(run / "circuit_noise.dat", ["inoise", "onoise"])
-    spot = read_raw(run / "circuit_noise_spot.raw")
+    noise = read_table(run / "noise_band.dat", ["inoise", "onoise"])
+    spot = read_raw(run / "noise_spot.raw")
     drive, output = [], []
     for number, _ in enumerate(LEVELS, 1):
         waves = read_table(run / f"compression_{number}.dat", ["source", "outp", "outn"])
@@ -223,7 +225,6 @@ def band_figures(freq, vin, outp, outn):
 
 def main():
     run, header, netlist = environment()
-    write_circuit(run, netlist)
     band, wide, cross, noise, spot, drive, output = characterise(run, header, netlist)
     params, figures = fit(band, wide, cross, noise, spot, drive, output)
     (run / "model.card").write_text(model_card("enakora_fit", params) + "\n")
@@ -234,7 +235,7 @@ def main():
         raise MeasureError(f"OpenVAF failed on {MODEL.name}: {built.stdout[-300:]} {built.stderr[-300:]}")
     # each model deck loads enakora.osdi with pre_osdi, before its netlist is read
     for deck in ("model_small.sp", "model_twotone.sp", "switching.sp"):
-        simulate(run, header, netlist, deck, extra=["model.card"])
+        simulate(run, header, netlist, DECKS / deck, extra=["model.card"])
 
     # small-signal: the circuit's static-LO figures against the model's
     circuit = band_figures(band["x"], band["rfin_a"], band["outp_a"], band["outn_a"])

@@ -32,7 +32,7 @@ xrte nte gnd gnd rppd w=0.5u l=5.75u b=0       $ 3.1 kohm, Widlar degeneration
 xqp vb1 iref gnd gnd npn13G2 Nx=1             $ one unit keeps the follower alive
 xqx nx iref gnd gnd npn13G2 Nx=1              $ one unit out to iaux
 * NMOS cascode keeps Qx below 1.25 V whatever sits on iaux
-xmx iaux nsense nx gnd sg13_lv_nmos w=2u l=0.5u ng=1
+xmx iaux nsense nx gnd sg13_lv_nmos w=2u l=0.5u ng=1  $ 2/0.5 um at 11.6 uA: 0.45 V of Vgs holds Qx near 0.55 V (power bench, tt)
 
 * sense and reference drops, one width so the ratio tracks
 xrsense vcc nsense gnd rppd w=1u l={lrsense} b=0   $ dsense at ic_ref

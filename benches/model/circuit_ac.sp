@@ -9,6 +9,7 @@
 *         the current in the short, for the cross admittance
 * The outputs are AC-coupled in the core, so a 0 V short leaves the bias as it is
 * and a 1 Gohm tie only gives an injected node its DC path.
+.include ../parts.sp
 
 vsupply vcc 0 {vdd}
 

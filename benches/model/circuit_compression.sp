@@ -2,23 +2,22 @@
 * circuit_compression.sp: single-tone compression of the extracted circuit at 30 GHz
 * ---------------------------------------------------------------------------
 * The fixture with a static LO and one 30 GHz tone, at eight available levels
-* from -40 to -12 dBm, one run each. The model's third-order term is fitted on
-* the four lowest, below the onset of fifth-order compression near -28 dBm; the
-* higher four carry the run past its 1 dB compression point. The fundamental at
-* about -35 dB under the tone's own change needs the tight tolerances and the
-* 0.1 ps step that the two-tone bench uses for its low-level run.
+* from -40 to -11 dBm, one run each. The model's third-order term is fitted on
+* the four lowest, below the onset near -28 dBm where the balun's pair runs out
+* of tail current; the higher four carry the run past its 1 dB compression
+* point. Over the four lowest the gain moves by thousandths of a dB and tenths
+* of a degree, so the run takes the tight tolerances and the 0.1 ps step that
+* the two-tone bench uses for its low-level run.
 * Each run is 2 ns; 1 to 2 ns holds 30 whole periods, after the tanks and the
 * coupling capacitors have settled to the tone.
 
 .param level=-40
 .param emf={sqrt(0.4*10**(level/10))}
 
+.include ../fixture.sp
+
 vsupply vcc 0 {vdd}
-xref iref reference_source
-xdut rfin outp outn iref vcc 0 enakora
-xquad outp outn lop lon ifp ifn 0 mixer_quad
-rlo_p lo_p lop 50
-rlo_n lo_n lon 50
+* static LO
 vlo_p lo_p 0 {vlo}
 vlo_n lo_n 0 0
 vsource source 0 dc 0 sin(0 {emf} 30G)

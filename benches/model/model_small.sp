@@ -5,7 +5,8 @@
 * S11, imbalance and phase error over the band as the ac bench reads them, and
 * the noise figure from .noise as the noise bench reads it (noiseless source).
 
-vsupply vcc 0 {vdd}
+.include ../parts.sp
+
 nmodel rfin outp outn enakora_fit
 xquad outp outn lop lon ifp ifn 0 mixer_quad
 rlo_p lo_p lop 50

@@ -5,6 +5,7 @@
 * -40 dBm tone from 50 ohm, its own quad, and the 29 GHz LO with 4 ps edges
 * through 50 ohm. One copy is the extracted circuit, the other the model. No
 * fit uses this level or this run.
+.include ../parts.sp
 
 vsupply vcc 0 {vdd}
 
