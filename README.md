@@ -165,7 +165,7 @@ plot-env`), which CI does not use.
 
 `.ci/run` installs what the tests use (make and patch from Debian, pytest from PyPI)
 and then calls `make test`. It passes with an empty HOME: on a clean clone of
-commit 44f89f7 on 2026-12-21 it took 4 min 44 s (86 pytest cases, SIGNOFF PASS core,
+commit d100e18 on 2026-12-21 it took 4 min 33 s (86 pytest cases, SIGNOFF PASS core,
 SIGNOFF PASS enakora), most of it the model bench and its planted fault at the five
 corners.
 
