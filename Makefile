@@ -6,13 +6,13 @@ CONFIGS := $(filter-out %.limits.toml,$(CONFIGS))
 SIM     := signoff sim signoff/enakora.toml
 
 .PHONY: function test pytest signoff blocks crossings clean layout layout-png plot-env datasheet-plots psnim \
-        twotone-record twotone-plot datasheet-tables
+        twotone-record twotone-plot datasheet-tables yield q1-spread antenna
 
 comma := ,
 space := $(subst ,, )
 
 # main job: the whole circuit in transient at tt
-function:
+function: layout
 	$(SIM) function --corner tt
 
 # what CI runs
@@ -26,7 +26,7 @@ signoff: layout
 	echo "--- signoff/pending ---"; cat signoff/pending; exit $$status
 
 # block benches at tt, while designing
-blocks:
+blocks: layout
 	$(SIM) lna_block balun_block bias_block --corner tt
 
 # each block's shortest bench, and the whole circuit's ac, power, noise and
@@ -35,7 +35,7 @@ CROSSINGS := slow_cold fast_hot_low_supply slow_cold_passives_best slow_hot_pass
              fast_cold_passives_worst fast_hot_passives_worst
 crossings: layout
 	@status=0; for corner in $(CROSSINGS); do \
-	  signoff sim -j 2 crossings/crossings.toml lna_block balun_block bias_block ac power noise loops twotone \
+	  signoff sim -j 2 crossings/crossings.toml lna_block balun_block bias_block ac power noise loops twotone standby \
 	    --corner $$corner --out build/signoff/crossings.$$corner || status=1; \
 	done; exit $$status
 
@@ -43,7 +43,10 @@ crossings: layout
 MAGICRC := $(PDK_ROOT)/ihp-sg13g2/libs.tech/magic/ihp-sg13g2.magicrc
 PYTHON_EXE ?= python3
 
-layout: build/layout/fe_core.gds
+layout: build/layout/fe_core.gds build/layout/bias_base_loop.gds build/layout/bias_cascode_loop.gds
+
+# the two bias blocks: one rule each, in its own file
+include layout/bias_base.mk layout/bias_cascode.mk
 
 build/layout/fe_core.gds: layout/fe_core.tcl layout/npn_cells.py layout/extblock.py
 	mkdir -p build/layout
@@ -52,8 +55,14 @@ build/layout/fe_core.gds: layout/fe_core.tcl layout/npn_cells.py layout/extblock
 	magic -dnull -noconsole -rcfile $(MAGICRC) layout/fe_core.tcl < /dev/null > build/layout/magic.log 2>&1
 	$(PYTHON_EXE) layout/extblock.py $@
 
-# small picture of the layout for the documents
-layout-png: build/layout/fe_core.gds
+# the kit's antenna deck on every drawn block, one thread; signoff runs no
+# antenna rules
+DRAWN := fe_core bias_base_loop bias_cascode_loop
+antenna: layout
+	python3 layout/antenna.py build/antenna $(foreach cell,$(DRAWN),build/layout/$(cell).gds:$(cell))
+
+# small pictures of the layouts for the documents
+layout-png: build/layout/fe_core.gds doc/bias_base_layout.png doc/bias_cascode_layout.png
 	klayout -zz -r layout/layout_png.py -rd gds=build/layout/fe_core.gds -rd png=doc/fe_core_layout.png
 
 # Python with matplotlib for the documents' plots, in a venv under build/; CI does
@@ -92,7 +101,7 @@ psnim: layout plot-env
 # the datasheet's tables (doc/characteristics.csv, doc/model_parameters.csv and the
 # generated tables of doc/datasheet.rst): every bench of the whole circuit at the
 # five corners on the extracted core, in one run; outside CI
-TABLE_BENCHES := ac noise stability function power loops twotone model
+TABLE_BENCHES := ac noise stability function power standby loops twotone model
 datasheet-tables: layout
 	@set -e; out=build/signoff/datasheet.all; \
 	cmd="signoff sim -j 6 signoff/enakora.toml $(TABLE_BENCHES) --corner $(subst $(space),$(comma),$(DATASHEET_CORNERS)) --samples 0 --out $$out"; \
@@ -113,6 +122,17 @@ twotone-record: layout
 # the record's spectra, extracted core against model, from build/records/
 twotone-plot: plot-env
 	$(PLOT_PY) records/twotone_plot.py build/records doc/plots/twotone_spectrum.png
+
+# bias stalls over 300 mismatch samples at slow_cold and slow_hot, written to
+# records/yield.md; outside CI
+YIELD_JOBS ?= 6
+yield: layout
+	python3 records/yield_record.py --jobs $(YIELD_JOBS) --command "$(strip make yield $(MAKEOVERRIDES))"
+
+# each device group's share of Ic(Q1)'s spread over the 30 samples at tt; outside CI
+q1-spread: layout
+	signoff sim -j $(YIELD_JOBS) signoff/enakora.toml power --corner tt --samples 30 --out build/signoff/q1_spread
+	python3 benches/q1_spread.py build/signoff/q1_spread build/q1_spread --jobs $(YIELD_JOBS)
 
 clean:
 	rm -rf build

@@ -6,13 +6,14 @@
 * loop is opened on its real loads: core, coils, the other bias block and quad.
 .include parts.sp
 xref iref reference_source
+xen en enable_drive
 
 vsupply vcc 0 {vdd}
 vsource source 0 dc 0
 rsource source rfin 50
 
 * the IP with its loop breaks
-xdut rfin outp outn iref vcc 0 w1 w1g g2 g2g enakora_body
+xdut rfin outp outn iref en vcc 0 w1 w1g g2 g2g enakora_body
 vbreak_base    w1g w1 dc 0 ac 1
 vbreak_cascode g2g g2 dc 0 ac 0
 

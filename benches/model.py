@@ -2,7 +2,7 @@
 # model.py: the behavioural model's command bench
 # ---------------------------------------------------------------------------
 # At one corner, on the netlist that signoff gives ($SIGNOFF_NETLIST: the drawn
-# core's extraction, the schematics of the bias blocks and the quad):
+# blocks' extractions and the schematic of the quad):
 #   1. characterise the circuit: AC over the band with the static LO (S11, the
 #      gain to c2, the power into the quad, the Norton currents at the outputs,
 #      the cross admittances between them, and from 1 to 100 GHz each output's
@@ -189,7 +189,7 @@ def fit(band, wide, cross, noise, spot, drive, output):
 
     # input-referred noise at 30 GHz, the quad's own share taken out
     source = float(np.sqrt(4 * BOLTZMANN * T0 * RS) * spot["onoise_spectrum"][0] / spot["inoise_spectrum"][0])
-    shares = block_shares(device_totals(spot), prefix_owner({"ip": ["xdut.", "xref."],
+    shares = block_shares(device_totals(spot), prefix_owner({"ip": ["xdut.", "xref.", "xen."],
                                                               "quad": ["xquad.", "rlo_p", "rlo_n"]}),
                           ["ip", "quad"], source)
     own = at(noise["x"], noise["inoise"], F0) * np.sqrt(shares["ip"] / (shares["ip"] + shares["quad"]))

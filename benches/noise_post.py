@@ -26,7 +26,7 @@ OUTSIDE = prefix_owner({
     "lna": ["xdut.xbody.xlb.", "xdut.xbody.xle.", "xdut.xbody.xlc."],
     "balun": ["xdut.xbody.xllp.", "xdut.xbody.xlln.", "xdut.xbody.xldp.", "xdut.xbody.xldn."],
     "quad": ["xquad.", "rlo_p", "rlo_n"],
-    "bias": ["xdut.xbody.xbase.", "xdut.xbody.xcascode.", "xref."],
+    "bias": ["xdut.xbody.xbase.", "xdut.xbody.xcascode.", "xref.", "xen."],
 })
 
 run = Path(os.environ["SIGNOFF_DIR"])

@@ -1,5 +1,5 @@
 * ---------------------------------------------------------------------------
-* parts.sp: cells and reference source for every bench
+* parts.sp: cells, reference source and enable drive for every bench
 * ---------------------------------------------------------------------------
 .include ../cells/enakora.spice
 .include ../cells/mixer_quad.spice
@@ -11,3 +11,9 @@ rsource node 0 100k
 csource node 0 1p
 vpin    node pin 0
 .ends reference_source
+
+* enable: held on from the 1.2 V supply through 1 kohm
+.subckt enable_drive pin
+venable node 0 {vlo}
+rdrive  node pin 1k
+.ends enable_drive

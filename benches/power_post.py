@@ -14,7 +14,8 @@ from measure import MeasureError
 from measure.data import read_raw, show
 from measure.settle import settle_time
 from measure.netlist import read_deck
-from npn13g2 import collector_current, devices, vce, voltage
+from mos import thin_devices, worst_terminal
+from npn13g2 import by_block, collector_current, devices, vce, voltage
 
 RAMP_START, FINAL_FROM = 0.0, 14e-6
 
@@ -52,7 +53,15 @@ show("vgs_on_v", settled(vectors["v(lop)"] - np.maximum(vectors["v(outp)"], vect
 show("ron_ohm", 1 / settled(vectors["@n.xquad.xm1.nsg13_lv_nmos[gds]"]))
 
 voltages = {device: settled(wave) for device, wave in vce(vectors, netlist, "xdut").items()}
-for device, value in voltages.items():
+for device, value in by_block(voltages).items():
     show(f"vce_{device}_v", value)
 show("vce_max_v", max(voltages.values()))
 show("npn_count", len(voltages))
+
+# thin-oxide ratings at the operating point: the IP's devices, then the quad's
+peak, device, pair = worst_terminal(vectors, thin_devices(netlist, "xdut"), final)
+show("lv_max_v", peak)
+print(f"# lv_max_v is |v{pair}| of {device}")
+peak, device, pair = worst_terminal(vectors, thin_devices(netlist, "xquad"), final)
+show("lv_quad_max_v", peak)
+print(f"# lv_quad_max_v is |v{pair}| of {device}")

@@ -18,7 +18,7 @@ vlo_n lo_n 0 0
 
 * S-parameter copy
 xref_sp iref_sp reference_source
-xsp rf_sp outp_sp outn_sp iref_sp supply 0 enakora
+xsp rf_sp outp_sp outn_sp iref_sp en supply 0 enakora
 xquad_sp outp_sp outn_sp lop_sp lon_sp ifp_sp ifn_sp 0 mixer_quad
 rlo_p_sp lo_p lop_sp 50
 rlo_n_sp lo_n lon_sp 50
@@ -35,6 +35,11 @@ ikick_itail 0 xdut.xbody.itail   pulse(0 1m 10.3n 0.2p 0.2p 0.6p 1)
 ikick_vcc   0 vcc          pulse(0 1m 12.8n 0.2p 0.2p 0.6p 1)
 
 .control
+* the operating point of the two copies as a power-up: Newton's point, gmin
+* stepping and source stepping all failed at fast_hot with both bias blocks
+* extracted (Enakora design failures, 9.5). From 0 V, 100 ns steps, the
+* sources ramped over 5 us, held to 20 us.
+optran 1 0 0 100n 20u 5u
 sp lin 237 1G 60G
 wrdata sparameters.dat S_1_1 S_1_2 S_1_3 S_2_1 S_2_2 S_2_3 S_3_1 S_3_2 S_3_3
 

@@ -33,7 +33,7 @@ rsource_sw source_sw rfin_sw 50
 
 * second copy: 29 GHz LO, 0 to vlo, 4 ps edges, through 50 ohm; static unless losw=1
 xref_sw iref_sw reference_source
-xsw rfin_sw outp_sw outn_sw iref_sw vcc 0 enakora
+xsw rfin_sw outp_sw outn_sw iref_sw en vcc 0 enakora
 xquad_sw outp_sw outn_sw lop_sw lon_sw ifp_sw ifn_sw 0 mixer_quad
 vlo_p_sw lo_p_sw 0 pulse({vlo*(1-losw)} {vlo} 0 4p 4p {0.5/29e9 - 4p} {1/29e9})
 vlo_n_sw lo_n_sw 0 pulse({vlo*losw} 0 0 4p 4p {0.5/29e9 - 4p} {1/29e9})

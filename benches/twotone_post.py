@@ -14,7 +14,7 @@ from measure import MeasureError
 from measure.data import read_raw, show
 from measure.netlist import read_deck
 from measure.tones import available_dbm, iip3_dbm, im3_slope, phasor, require_cubic, two_tone_levels
-from npn13g2 import vce
+from npn13g2 import by_block, vce
 
 LOW, HIGH = 29.5e9, 30.5e9
 START, STOP = 0.5e-9, 2.5e-9
@@ -43,8 +43,9 @@ for copy, instance in (("static", "xdut"), ("switching", "xsw")):
     for device, wave in vce(stress, netlist, instance).items():
         peaks[(copy, device)] = float(np.max(wave))
     show(f"vce_{copy}_max_v", max(value for (name, _), value in peaks.items() if name == copy))
-for device in sorted({device for _, device in peaks}):
-    show(f"vce_{device}_peak_v", max(peaks[("static", device)], peaks[("switching", device)]))
+both = {device: max(peaks[("static", device)], peaks[("switching", device)]) for _, device in peaks}
+for device, value in by_block(both).items():
+    show(f"vce_{device}_peak_v", value)
 show("vce_max_v", max(peaks.values()))
 show("npn_count", len(peaks) // 2)
 

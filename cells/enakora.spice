@@ -6,13 +6,13 @@
 .include bias_cascode.spice
 .include coil.spice
 
-.subckt enakora rfin outp outn iref vcc gnd
-xbody rfin outp outn iref vcc gnd w1 w1 g2 g2 enakora_body
+.subckt enakora rfin outp outn iref en vcc gnd
+xbody rfin outp outn iref en vcc gnd w1 w1 g2 g2 enakora_body
 .ends enakora
 
 * both bias loops broken out, each as its amplifier output and its follower or
 * pass gate, so that a bench can open one inside the whole circuit; closed above
-.subckt enakora_body rfin outp outn iref vcc gnd w1 w1g g2 g2g
+.subckt enakora_body rfin outp outn iref en vcc gnd w1 w1g g2 g2g
 
 * core
 xcore rfin lb_in b1 e1 c2 vb1 vcas llp lln degp degn tail vbb itail outp outn core_gnd vcc fe_core
@@ -34,7 +34,7 @@ xldn  degn  tail  coil l=160p                       $ matched to Ldp
 lground core_gnd gnd 15p
 
 * bias
-xbase     iref vb1 iaux vcc gnd w1 w1g bias_base_loop
-xcascode  iaux vcas vbb itail vcc gnd g2 g2g bias_cascode_loop
+xbase     iref en vb1 iaux vcc gnd w1 w1g bias_base_loop
+xcascode  iaux en vcas vbb itail vcc gnd g2 g2g bias_cascode_loop
 
 .ends enakora_body

@@ -6,8 +6,10 @@ reviewers who had no part in it, each working concrete cases through it. The tab
 holds each fault that was shown with a failing case, with its severity, the fix, and
 the test or run that covers it. R1 to R9 come from the first reading; S1 and S2 from
 a second one, taken along with the first circuit; T1 to T5 from a third, before the
-core was drawn and the model built. Every row is now closed by the test or run named
-in its last column.
+core was drawn and the model built; U1 to U5 from a fourth, before the power-down
+mode and the drawn bias blocks. Every row but U4 is closed by the test or run named
+in its last column; U4 belongs to the capacitive mixer, which is not built yet and
+stands in signoff/pending.
 
 .. list-table::
    :header-rows: 1
@@ -38,8 +40,10 @@ in its last column.
        about 3.3 mA (slow) to 8 mA (fast_cold).
      - High
      - rppd Rfeed, with an rppd ballast N x Rfeed of the same width on Qref, fed
-       from the same node.
-     - power (q1_current row); planted fault ballast_mismatch
+       from the same node. Since U3, a base-current mirror feeds Q1's base at
+       eight times Qref's, so no feed drop has to be matched.
+     - power (q1_current row); planted fault sense_sheet (the earlier
+       ballast_mismatch went with the ballast)
    * - R4
      - Q3's base tied to the decoupled vbb shorts the LNA output; fed alone, Q3
        takes 10 mV less than Q4, which splits the pair 5 to 8%.
@@ -157,3 +161,56 @@ in its last column.
        model's compression fit uses only levels where the cubic holds.
      - twotone_iip3 with its slope check; the model bench's cubic residual (at most
        0.1 dB and 1 deg on the four levels from -40 to -29 dBm, or it fails)
+   * - U1
+     - Switched off by opening the vcas/vbb chain, vcas and vbb float toward the
+       2.1 V supply, Q1's collector follows vcas with its base low, and Q1, Q2, Q3
+       or Q4 takes 1.8 to 2 V against BVCEO of 1.4 V; nodes left with no DC path
+       are set by gmin, so a check there reads noise.
+     - High
+     - A 2 uA rhigh divider holds vcas and vbb at 0.72 vcc while off; the chain
+       opens below vbb through an hv NMOS, and its headers follow bias_base's so
+       that Q1 conducts before vcas rises; itail and the reference nodes are held
+       low; every switch at a node that reaches vcc is sg13_hv.
+     - standby (standby_vce: the greatest Vce of every npn13G2 off and through
+       both edges, every corner); planted fault chain_switch_early
+   * - U2
+     - From a compensation node parked low, the bias_base loop's RC charge alone
+       takes 1.1 us at tt and 2.2 us at slow_hot; cutting Cc loses the margin, and
+       parking it at vcc runs Q1 near 20 mA.
+     - High
+     - Each loop's compensation node has a stated off state: bias_base's output
+       and rail are pulled to ground, its output tied to its rail, and Cc split
+       between rail and ground; vb1 carries only 0.2 pF, which the base-current
+       mirror charges in about 0.1 us; bias_cascode's g2 hangs on its rail
+       through rg4 and Cc and rises with it.
+     - standby (on_time, on_peak_q1_current, off_time at every corner); loops
+       (both margins)
+   * - U3
+     - Requiring every one of 30 samples inside the Ic(Q1) window was not
+       reachable: Qb's single draw moved Ic(Q1) one for one and the loop could not
+       follow Q1's own draw, together about 16% sigma.
+     - High
+     - The row is sigma over mean at most 5%. Q1's base is fed by a base-current
+       mirror eight times Qref's, the reference is an NMOS mirror of four diode and
+       four copy units, each its own instance, and Qref is one npn13G2 at Q1's
+       current density.
+     - q1_current_spread (30 samples at tt); `make q1-spread` prints each group's
+       share; `make yield` counts stalls in 600 samples
+   * - U4
+     - The mixer's intercept budget contradicted the chain's: a +20 dBm mixer
+       leaves the cascade 1.3 dB under the front end against the 1 dB budget, and a
+       varactor whose well loads the centre tap loses the fourth-order
+       cancellation.
+     - High
+     - The capacitive mixer's own IIP3 at least +24 dBm at its RF pair, referred to
+       100 ohm differential; the varactor chosen by its tap load as well as by n.
+     - Open: the capacitive mixer is not built (signoff/pending,
+       capacitive_mixer)
+   * - U5
+     - No rule held the sg13_lv devices to their rating, and power-down switches
+       at nodes that reach vcc would see up to 2.1 V.
+     - High
+     - Every sg13_lv |Vgs|, |Vgd| and |Vds| at most 1.32 V in every mode; switches
+       at nodes that reach vcc are sg13_hv.
+     - lv_rating_on (power bench) and lv_rating_standby (standby bench), every
+       corner

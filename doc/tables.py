@@ -50,6 +50,14 @@ FIGURES = [
     ("start-up, 1 us supply ramp to 1% of the settled current", "us", "power", "settle_us", "extracted"),
     ("phase margin of the bias_base loop", "deg", "loops", "loop_base_pm_deg", "extracted"),
     ("phase margin of the bias_cascode loop", "deg", "loops", "loop_cascode_pm_deg", "extracted"),
+    ("greatest sg13_lv |Vgs|, |Vgd| or |Vds| at the operating point", "V", "power", "lv_max_v", "extracted"),
+    ("supply current with en low (mode 2)", "uA", "standby", "i_off_ua", "extracted"),
+    ("iref pin with en low, reference flowing", "V", "standby", "v_iref_off_v", "extracted"),
+    ("on time from en's rising edge", "us", "standby", "on_time_us", "extracted"),
+    ("greatest Ic(Q1) through turn-on", "mA", "standby", "ic_q1_peak_ma", "extracted"),
+    ("off time from en's falling edge", "us", "standby", "off_time_us", "extracted"),
+    ("greatest Vce from en's falling edge on", "V", "standby", "vce_max_v", "extracted"),
+    ("greatest sg13_lv |Vgs|, |Vgd| or |Vds| from en's falling edge on", "V", "standby", "lv_max_v", "extracted"),
 ]
 
 

@@ -8,7 +8,7 @@ from measure import MeasureError
 from measure.netlist import Device, Netlist, find, read_deck
 
 sys.path.insert(0, str(ROOT / "benches"))
-from npn13g2 import DEVICES, devices  # noqa: E402
+from npn13g2 import BIAS, CORE, devices  # noqa: E402
 
 
 def subcircuits():
@@ -36,7 +36,9 @@ def count(cells, name, kind):
 def test_every_npn13g2_of_the_ip_is_measured():
     cells = subcircuits()
     assert "enakora" in cells
-    assert count(cells, "enakora", "npn13g2") == len(DEVICES)
+    assert count(cells, "enakora", "npn13g2") == len(CORE) + sum(BIAS.values())
+    assert count(cells, "bias_base", "npn13g2") == BIAS["xbody.xbase"]
+    assert count(cells, "bias_cascode", "npn13g2") == BIAS["xbody.xcascode"]
 
 
 def test_the_count_sees_nested_and_repeated_instances():
@@ -46,13 +48,14 @@ def test_the_count_sees_nested_and_repeated_instances():
 
 def ip_netlist(tmp_path):
     deck = tmp_path / "ip.sp"
-    deck.write_text(f"ip alone\n.include {ROOT / 'cells' / 'enakora.spice'}\nxdut rfin outp outn iref vcc 0 enakora\n")
+    deck.write_text(f"ip alone\n.include {ROOT / 'cells' / 'enakora.spice'}\nxdut rfin outp outn iref en vcc 0 enakora\n")
     return read_deck(deck)
 
 
 def test_every_listed_npn13g2_is_found_in_the_schematic(tmp_path):
     found = devices(ip_netlist(tmp_path), "xdut")
-    assert sorted(found) == sorted(DEVICES)
+    assert len(found) == len(CORE) + sum(BIAS.values())
+    assert set(CORE) <= set(found) and "xbody_xbase_xqref" in found and "xbody_xcascode_xqd" in found
     assert found["q1"].nets[:3] == ("xdut.xbody.xcore.xlna.cm", "xdut.xbody.b1", "xdut.xbody.e1")
 
 
@@ -62,5 +65,15 @@ def test_a_missing_or_unlisted_npn13g2_fails(tmp_path):
     with pytest.raises(MeasureError, match="0 npn13g2 devices at xdut.xbody.xcore.xbalun.xq4"):
         devices(Netlist([device for device in netlist.devices if device != q4], netlist.instances), "xdut")
     extra = Device("xdut.xbody.xcore.xspare", "npn13g2", q4.nets)
-    with pytest.raises(MeasureError, match="not in the list: xdut.xbody.xcore.xspare"):
+    with pytest.raises(MeasureError, match="not in the core or a bias block: xdut.xbody.xcore.xspare"):
         devices(Netlist(netlist.devices + [extra], netlist.instances), "xdut")
+
+
+def test_a_bias_block_short_of_its_units_fails_and_dummies_count(tmp_path):
+    netlist = ip_netlist(tmp_path)
+    unit = find(netlist, "npn13g2", "xdut.xbody.xbase.xqref")
+    with pytest.raises(MeasureError, match="0 npn13G2 in xdut.xbody.xbase, where the schematic has 1"):
+        devices(Netlist([device for device in netlist.devices if device != unit], netlist.instances), "xdut")
+    dummy = Device("xdut.xbody.xbase.x900", "npn13g2", ("0", "0", "0", "0"))
+    found = devices(Netlist(netlist.devices + [dummy], netlist.instances), "xdut")
+    assert found["xbody_xbase_x900"] is dummy and len(found) == len(CORE) + sum(BIAS.values()) + 1

@@ -6,9 +6,11 @@ bias_block: bias_base and bias_cascode with LNA and balun stand-ins
 .include ../../cells/bias_base.spice
 .include ../../cells/bias_cascode.spice
 
-* supplies, ramped 0 to vdd in 1 us
+* supplies, ramped 0 to vdd in 1 us; en held on from the 1.2 V supply
 vccb vccb 0 pwl(0 0 1u {vdd})
 vccc vccc 0 pwl(0 0 1u {vdd})
+ven enx 0 {vlo}
+ren enx en 1k
 
 * reference: Norton source, 100 kohm || 1 pF
 iref 0 nsrc {iref}
@@ -17,8 +19,8 @@ csrc nsrc 0 1p
 vmref nsrc iref 0
 
 * blocks
-xbase iref vb1 iaux vccb 0 bias_base
-xcasc iaux vcas vbb itail vccc 0 bias_cascode
+xbase iref en vb1 iaux vccb 0 bias_base
+xcasc iaux en vcas vbb itail vccc 0 bias_cascode
 
 * Q1 stand-in, collector held at 1.0 V
 xrfeed vb1 b1 0 rppd w=0.5u l=9u b=0
@@ -32,8 +34,8 @@ vc2 c2 0 {vdd-0.1}
 be2 e2 0 i=5m*(1-exp(-max(v(e2),0)/0.05))
 
 * Q3 and Q4 stand-ins
-xrb3 vbb b3 0 rppd w=0.5u l=3.67u b=0
-xrb4 vbb b4 0 rppd w=0.5u l=3.67u b=0
+xrb3 vbb b3 0 rppd w=0.5u l=8u b=0
+xrb4 vbb b4 0 rppd w=0.5u l=8u b=0
 xq3 c34 b3 e3 0 npn13G2 Nx=4
 xq4 c34 b4 e4 0 npn13G2 Nx=4
 xre3 e3 et 0 rppd w=10u l=0.5u b=0
@@ -44,31 +46,28 @@ itl et 0 5.5m
 * tail-mirror reference stand-in
 vmt itail itq 0
 xqtd itq itq ntd 0 npn13G2 Nx=1
-xrtd ntd 0 0 rppd w=5u l=0.7u b=0
+xrtd ntd 0 0 rppd w=2u l=2.31u b=0
 
-* loop-gain copies: DC supply, loop opened at the follower or pass gate
+* loop-gain copies: DC supply, loop opened at the mirror gates or pass gate
 vccl vccl 0 {vdd}
 irl 0 irefl {iref}
 rsrcl irefl 0 100k
 csrcl irefl 0 1p
-xbasel irefl vb1l iauxl vccl 0 w1l w1gl bias_base_loop
+xbasel irefl en vb1l iauxl vccl 0 w1l w1gl bias_base_loop
 vinjb w1gl w1l dc 0 ac 1
-xcascl iauxl vcasl vbbl itaill vccl 0 g2l g2gl bias_cascode_loop
+xcascl iauxl en vcasl vbbl itaill vccl 0 g2l g2gl bias_cascode_loop
 vinjc g2gl g2l dc 0 ac 0
 xrfeedl vb1l b1l 0 rppd w=0.5u l=9u b=0
 xq1l c1l b1l 0 0 npn13G2 Nx=8
 vc1l c1l 0 1.0
 xqtdl itaill itaill ntdl 0 npn13G2 Nx=1
-xrtdl ntdl 0 0 rppd w=5u l=0.7u b=0
+xrtdl ntdl 0 0 rppd w=2u l=2.31u b=0
 rvcasl vcasl 0 200k
 rvbbl vbbl 0 80k
 
 .control
 save vccb#branch vccc#branch vc1#branch vmt#branch vmb2#branch vmref#branch
-+ w1l w1gl g2l g2gl c2
-+ iref vb1 b1 iaux vcas vbb itail e2 et vccb
-+ xbase.xloop.nsense xbase.xloop.nref xbase.xloop.tail xbase.xloop.nx
-+ xbase.xloop.bref xbase.xloop.nte xcasc.xloop.nte xcasc.xloop.nd xcasc.xloop.s2 xcasc.xloop.t2 xcasc.xloop.g2
++ iref vb1 b1 iaux vcas vbb itail e2 et c2 w1l w1gl g2l g2gl
 tran 10n 15u
 
 * figures from the last 1 us
@@ -81,37 +80,17 @@ meas tran idel avg vmref#branch from=14u to=15u
 meas tran vb1_m avg v(vb1) from=14u to=15u
 meas tran vcas_m avg v(vcas) from=14u to=15u
 meas tran vbb_m avg v(vbb) from=14u to=15u
+meas tran iaux_m avg v(iaux) from=14u to=15u
 let vbcq1 = v(b1) - v(e2)
 meas tran vbc_m avg vbcq1 from=14u to=15u
 let vceq2 = v(c2) - v(e2)
 meas tran vce_q2 avg vceq2 from=14u to=15u
-meas tran ve34 avg v(et) from=14u to=15u
 
 * settle: last time the supply current is more than 1% off its final value
 let isup = -(vccb#branch + vccc#branch)
 let ifin = mean(isup[length(isup)-50,length(isup)-1])
 let off = abs(isup/ifin - 1) gt 0.01
 let settle = vecmax(time*off)
-
-* Vce of every npn13G2 in the two cells
-let vce_qa = v(iref)
-let vce_qb = v(xbase.xloop.nref)
-let vce_qt = v(xbase.xloop.tail) - v(xbase.xloop.nte)
-let vce_qp = v(vb1)
-let vce_qx = v(xbase.xloop.nx)
-let vce_qref = v(xbase.xloop.nsense)
-let vce_qd = v(xcasc.xloop.nd)
-let vce_qte = v(xcasc.xloop.t2) - v(xcasc.xloop.nte)
-let vmaxs = vector(8)
-let vmaxs[0] = vce_qa[length(vce_qa)-1]
-let vmaxs[1] = vce_qb[length(vce_qb)-1]
-let vmaxs[2] = vce_qt[length(vce_qt)-1]
-let vmaxs[3] = vce_qp[length(vce_qp)-1]
-let vmaxs[4] = vce_qx[length(vce_qx)-1]
-let vmaxs[5] = vce_qref[length(vce_qref)-1]
-let vmaxs[6] = vce_qd[length(vce_qd)-1]
-let vmaxs[7] = vce_qte[length(vce_qte)-1]
-let vce_max = vecmax(vmaxs)
 
 let iref_delivered_ua = idel*1e6
 let ic_q1_ma = -ic_q1*1e3
@@ -121,40 +100,22 @@ let i_base_ma = -ibb*1e3
 let i_cascode_ma = -ibc*1e3
 let i_bias_ma = -(ibb+ibc)*1e3
 let settle_us = settle*1e6
-let vce_qref_v = vmaxs[5]
-let vce_qx_v = vmaxs[4]
-let vce_qt_v = vmaxs[2]
 echo "iref_delivered_ua = $&iref_delivered_ua"
 echo "ic_q1_ma = $&ic_q1_ma"
 echo "vb1_v = $&vb1_m"
 echo "vcas_v = $&vcas_m"
 echo "vbb_v = $&vbb_m"
+echo "iaux_v = $&iaux_m"
 echo "itail_ma = $&itail_ma"
 echo "ib_q2_ua = $&ib_q2_ua"
 echo "i_base_ma = $&i_base_ma"
 echo "i_cascode_ma = $&i_cascode_ma"
 echo "i_bias_ma = $&i_bias_ma"
-echo "vce_max_v = $&vce_max"
-echo "npn_count = 8"
 echo "settle_us = $&settle_us"
 echo "vbc_q1_v = $&vbc_m"
 echo "vce_q2_v = $&vce_q2"
-let vce_qa_v = vmaxs[0]
-let vce_qb_v = vmaxs[1]
-let vce_qp_v = vmaxs[3]
-let vce_qd_v = vmaxs[6]
-let vce_qte_v = vmaxs[7]
-echo "vce_qa_v = $&vce_qa_v"
-echo "vce_qb_v = $&vce_qb_v"
-echo "vce_qt_v = $&vce_qt_v"
-echo "vce_qp_v = $&vce_qp_v"
-echo "vce_qx_v = $&vce_qx_v"
-echo "vce_qref_v = $&vce_qref_v"
-echo "vce_qd_v = $&vce_qd_v"
-echo "vce_qte_v = $&vce_qte_v"
-echo "ve34_v = $&ve34"
 
-* loop gain of bias_base, opened at the follower gate
+* loop gain of bias_base, opened at the mirror gates
 ac dec 20 1k 10g
 let tb = -v(w1l)/v(w1gl)
 let tbdb = db(tb)

@@ -12,10 +12,11 @@
 .include ../parts.sp
 
 vsupply vcc 0 {vdd}
+xen en enable_drive
 
 * a: the fixture
 xref_a iref_a reference_source
-xa rfin_a outp_a outn_a iref_a vcc 0 enakora
+xa rfin_a outp_a outn_a iref_a en vcc 0 enakora
 * ammeters into the quad, for the power that it takes
 vin_p_a outp_a qp_a 0
 vin_n_a outn_a qn_a 0
@@ -29,7 +30,7 @@ rsource_a source_a rfin_a 50
 
 * b: outputs shorted
 xref_b iref_b reference_source
-xb rfin_b outp_b outn_b iref_b vcc 0 enakora
+xb rfin_b outp_b outn_b iref_b en vcc 0 enakora
 vshort_p_b outp_b 0 0
 vshort_n_b outn_b 0 0
 vsource_b source_b 0 dc 0 ac 1
@@ -37,7 +38,7 @@ rsource_b source_b rfin_b 50
 
 * c: Zout at outp
 xref_c iref_c reference_source
-xc rfin_c outp_c outn_c iref_c vcc 0 enakora
+xc rfin_c outp_c outn_c iref_c en vcc 0 enakora
 rsource_c rfin_c 0 50
 iinject_c 0 outp_c dc 0 ac 1
 rtie_c outp_c 0 1g
@@ -45,7 +46,7 @@ vshort_n_c outn_c 0 0
 
 * d: Zout at outn
 xref_d iref_d reference_source
-xd rfin_d outp_d outn_d iref_d vcc 0 enakora
+xd rfin_d outp_d outn_d iref_d en vcc 0 enakora
 rsource_d rfin_d 0 50
 iinject_d 0 outn_d dc 0 ac 1
 rtie_d outn_d 0 1g

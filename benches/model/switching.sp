@@ -20,7 +20,8 @@ vlo_n lo_n 0 pulse({vlo} 0 0 4p 4p {0.5/29e9 - 4p} {1/29e9})
 
 * the extracted circuit
 xref_c iref_c reference_source
-xdut rfin_c outp_c outn_c iref_c vcc 0 enakora
+xen en enable_drive
+xdut rfin_c outp_c outn_c iref_c en vcc 0 enakora
 xquad_c outp_c outn_c lop_c lon_c ifp_c ifn_c 0 mixer_quad
 rlo_p_c lo_p lop_c 50
 rlo_n_c lo_n lon_c 50

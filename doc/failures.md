@@ -2,7 +2,9 @@
 
 Each failure met while designing, with its cause and its fix. Figures come from
 `signoff sim` runs of the named bench at the named corner on 2026-12-21, on the
-schematic unless a note says the core was extracted.
+schematic unless a note says the core was extracted. The notes of sections 3.5
+onwards, 5.4, 5.5, 6.11 onwards and 9 come from runs of 2026-12-22, with the core
+extracted and the bias blocks as schematics until section 6's notes drew them.
 
 ## 1. LNA
 
@@ -75,13 +77,56 @@ ballast matched to the LNA's 9 um base feed (4.1).
 power-up transient starts from an operating point with vcc at 0 V and the reference
 on.
 
+3.5 **A larger base-feed drop ran out of headroom at slow_hot.** Q1's weight in
+Ic(Q1)'s spread falls as the Ib drop across its feed grows (5.5), but the drop grows
+2.7 times from tt to slow_hot with the HBT's gain. With the feed at six bars of
+Rfeed the follower's gate stood at 1.70 V under a 1.86 V rail and the loop's DC gain
+fell to 14 dB at slow_hot (power, loops, every corner); five bars left 0.26 V. The
+base-current mirror of 5.5 drops the feed resistor altogether.
+
+3.6 **The error pair's offset came from its drains, not its gm.** The bias_base
+loop settled with nsense 7 to 23 mV from nref, 1 to 3% of Ic(Q1), whatever the
+pair's source resistors (3 to 10 kohm) and whatever its length (1 to 4 um). A DC
+sweep at tt gave the pair equal currents with 7 mV between its gates: the mirror
+load held its two drains 0.2 to 0.6 V apart, and the thin-oxide NMOS moves about
+40 mV per volt of drain, an intrinsic gain near 27. The offset is a systematic
+one over the corners, within the q1_current row's window; no cascode fits the
+headroom under the hv PMOS load's 0.9 V.
+
+3.7 **Qref ran hotter than Q1.** With dsense at 0.75 V, Qref's Vce reached 1.4 V at
+fast_cold against Q1's 0.92 V, so its self-heating (9.7 K against 7.2 K) took
+Ic(Q1) to 4.46 mA, 11% low (power, fast_cold). A unit heats as Q1 does near 1.23
+times Q1's Vce; dsense of 0.9 V put it there. With the base-current mirror the
+ratio no longer rests on Vbe, dsense is 0.8 V, and a cascode from cg sets Qref's
+Vce near 1 V.
+
+3.8 **The bias_base loop had 42 degrees at fast_cold.** With 8 pF of compensation
+the loop crossed 0 dB at 7.5 MHz (loops, fast_cold). 12 pF, 0.7 of it to the rail
+(9.4), gives 57 degrees there and 74 to 84 elsewhere.
+
+3.9 **The loop-gain bench saw a plateau near 0 dB above 40 MHz.** The mirror's
+gates couple into Qref's base through its gate-drain capacitance, and Qref's gain
+carries that on to nsense. 37 fF of cap_cmim on bref takes the plateau to -15 dB.
+
+3.10 **Half a mirror unit gave less than half a unit's current.** The NMOS
+reference's copy out to iaux was drawn 2.5 um wide against the 5 um units, and the
+block's iaux_per_iref row read 0.1188, 0.1129, 0.1164, 0.1216 and 0.1229 against
+0.119 to 0.131 (signoff run signoff/bias_base.toml, extracted, the schematic the
+same to five digits, 2026-12-22): a narrow channel carries less current per width.
+A full 5 um unit read 0.244 to 0.262 against 0.25 (scratch copies of the block
+bench). The copy is 2.64 um wide: 0.1260, 0.1201, 0.1234, 0.1289 and 0.1300
+(signoff run signoff/bias_base.toml, extracted, 2026-12-22). The row's window is
+only 1.2 times the spread over the corners, which a narrow device's threshold
+brings; a copy of whole units on both sides would track better.
+
 ## 4. Join
 
 4.1 **The Qref ballast did not match the LNA's base feed.** bias_base was sized for
 a 4 um Rfeed while the LNA's is 9 um, so the Ib.R drops no longer tracked. The
-ballast follows a 9 um Rfeed. The slip is kept as the planted fault
-ballast_mismatch, which takes Ic(Q1) to 3.92 mA at tt (power, on a copy with the
-fault's patch applied).
+ballast follows a 9 um Rfeed. The slip was the planted fault ballast_mismatch,
+which took Ic(Q1) to 3.92 mA at tt (power, on a copy with the fault's patch
+applied). The base-current mirror of 5.5 has no ballast, and the fault went with
+it; sense_sheet (xrsense given a 1 um bar's length) takes its place.
 
 4.2 **The noise bench's block map missed two coils.** The post refused the
 degeneration coils, which belonged to no block, so the map gives them to the balun.
@@ -152,25 +197,45 @@ at worst and 3.63 deg for mean plus three sigma at tt, and 3.27 and 3.42 deg at
 slow_hot (ac, extracted, 2026-12-21). Sizes of 1.3 and 1.5 um gave 1.62 and
 2.43 deg nominal.
 
-5.4 **Open: one bias draw in 300 stalls both loops at slow_hot.** Runs of the ac
-deck over 300 seeds at slow_hot (schematic, before the core was drawn) held one
-sample with Q1 at 9 mA, the tail at 0.32 mA, 11.1 dB of gain and 8.6 deg of
-phase error. Its reference diode Qa drew about -3 sigma of area. The Nx=8 pair
-showed the same sample (14.3 dB). The likely cause is that every unit copy then
-carries more current, so the reference drop across rref takes the bias_base pair
-out of headroom at 1.9 V, but that is not yet shown by a run. The mismatch rows bind
-at tt, where none of the 30 samples is affected.
+5.4 **One bias draw in 300 stalled both loops at slow_hot.** The landed design's
+power bench with 300 fixed-seed samples at slow_hot (`signoff sim -j 8
+signoff/enakora.toml power --corner slow_hot --samples 300`, core extracted, bias
+blocks as schematics) put three samples outside 3 to 7.5 mA: sample 177 at 8.98 mA,
+and samples 202 and 66 at 2.93 and 2.94 mA. In sample 177 the reference diode Qa
+(one instance, Nx=8) drew 0.693 of its area (-3.1 sigma) and the copy Qb 1.217
+(+2.2 sigma), so Qb carried 1.76 times its unit current and asked 1.76 V across
+rref of the 1.9 V supply. Qb left its active region first (Vce 0.094 V), and with
+it the pair's tail Qt (0.013 V), the unit out to iaux Qx (0.006 V) and Qref
+(0.17 V). The amplifier lost its tail and drove vb1 to the top; with no iaux the
+tail loop fell, Q5 carried 0.31 mA and Q3 0.15 mA. Over the 300 samples Ic(Q1)
+spread with a sigma of 16.0% of its mean. The cause is the ratio of the two single
+instances, 14% sigma, times a 1.0 V drop at a 1.9 V supply. The reference is now
+48 diode units against 48 copies, each its own instance (2.0% sigma on the ratio),
+the drop is 0.8 V, and hv cascodes hold the copies' and Qref's collectors. The
+first `make yield` of the new design then found 193 stalls in 300 at slow_cold, all
+from bias_cascode's g2 within 50 mV of its rail (9.7); after that fix `make yield`
+records no stall in the 600 (records/yield.md).
 
-5.5 **Open: Q1's current spreads wide under mismatch.** Over the 30 samples at tt,
-Ic(Q1) spans 3.35 to 6.50 mA (ac deck with a current probe, schematic, before the
-core was drawn), because Q1 and Qref each draw their own area. The q1_current row
-holds the nominal at every corner, and no row judges the samples. S11 follows
-Q1's draw most. With one device or pair drawn at a time over the same 30 seeds, S11
-at its worst over the band had a sigma of 1.27 dB for Q1 alone, 0.88 dB for the
-reference pair Qa and Qb, 0.40 dB for Qref and 0.006 dB for Q3 and Q4 (ac, tt,
-schematic). The -9.9 dB sample of the first cut had Q1 at 0.82 of its area and Qa
-at 1.33, so Ic(Q1) fell to 2.99 mA and the input resonance moved up (36.7 - j13.8
-ohm at 30 GHz against 40.3 - j2.7 ohm nominal).
+5.5 **Q1's current spread wide under mismatch.** Over the 30 samples at tt Ic(Q1)
+had a sigma of 16% of its mean, because Q1's and Qref's own draws and the
+reference pair's ratio each moved it by several per cent. Three designs were run
+(power, tt, 30 samples; the shares come from benches/q1_spread.py, which reruns
+every sample with one group drawn at a time):
+
+| design | sigma/mean | Q1 | Qref | Qa | Qb |
+|---|---|---|---|---|---|
+| 131 mV of feed drop, 24 + 24 units, two Qref units | 5.64% | 3.48% | 2.68% | 1.83% | 1.85% |
+| 164 mV of feed drop, 48 + 48 units, two Qref units | 4.58% | 3.18% | 2.46% | 1.45% | 1.47% |
+| base-current mirror, 48 + 48 units, one Qref unit | 3.05% | 1.70% | 1.72% | 1.43% | 1.44% |
+
+The feed drop could not go further (3.5): Q1's weight was 0.35 at 131 mV, not the
+0.57 at 34 mV that a 44 mV intrinsic term predicts, so the term is nearer 70 mV.
+The third design drives Qref's base with a current from two hv PMOS units and
+gives Q1 eight times that current from sixteen more; the kit draws no gain
+mismatch, so Q1 copies Qref whatever the area of either, and what is left of
+their shares comes from the gain's dependence on current density. With bias_base
+drawn the figure is 2.69% (`make q1-spread`; section 2 of Enakora review findings
+gives the table). The q1_current_spread row holds it at most 5%.
 
 ## 6. Layout
 
@@ -236,6 +301,51 @@ shields on Metal5 strips now stand between them: b4 to c4 0.10 fF and c2 to c3
 6.10 **c2's pin line ran under Cop's lower edge.** c2 to outp was 0.14 fF (signoff
 extract signoff/core.toml fe_core, extracted, 2026-12-21). Rd is turned over so
 that vcc's line runs between them: 0.025 fF (same run).
+
+6.11 **Magic drew the large capacitors at 30 um.** Its cap_cmim generator caps w
+and l at 30 um unless told otherwise, so the 32 to 75 um capacitors of the bias
+blocks came out as 30 um squares. Giving it `wmax 75 lmax 75` draws them at size.
+
+6.12 **Joined gates came too close to the drain and source stubs.** With
+`conn_gates 1` the generator's Metal2 gate bar sat 0.105 to 0.15 um from the stubs
+(M2.b). `viasrc` and `viadrn` of 80 to 90% shorten the stubs enough.
+
+6.13 **A gate contact on one side only broke the implant rules.** Without the
+bottom (or top) gate contact, a MOS's guard-ring pSD comes too close to its gate
+(pSD.i, pSD.j). Both contacts stay, and the small unused pads are grown outward on
+Metal2 to the minimum area.
+
+6.14 **Narrow via stacks wrote no cut.** A 0.3 um stack leaves a 0.18 um box after
+the 0.06 um inset, and Magic writes no via for it: three drains of bias_base were
+open while DRC passed, and only LVS found them. Stacks are at least 0.32 um, or
+single 0.2 um via boxes.
+
+6.15 **A label took Magic's current box.** `label` marks the box left by the last
+via stack, which sat on the ground strap, and LVS found itail shorted to gnd.
+Labels are placed at explicit points.
+
+6.16 **A well reached a resistor.** The 81 um PMOS array's n-well ended 0.16 um
+from xrref (NW.c, NW.f, TGO.b, pSD.c). The loop's devices moved 2 um away.
+
+6.17 **A via stack's helper drew no Metal3.** `sv 3 4` draws Metal4 and the cut
+only, and two Metal3 lines of bias_base began at the via's centre, so the cut was
+not enclosed (V3.c1). The lines run 0.15 um past the via.
+
+6.18 **A ground stack sat on a resistor end's own cuts.** In bias_base, the stack
+put over RCG2's west end overlapped the end's Via1 cuts (V1.b). It moved west of
+the end, with a Metal1 link back to the ring; the end's Metal2, then alone, was
+grown to the minimum area (M2.d).
+
+6.19 **Two capacitors side by side were too close on TopMetal1.** With their
+ground plates touching, CRL's and CHG's top plates stood 1.6 um apart against the
+1.64 um of TM1.b. CHG moved 0.25 um, and a Metal5 strip joins the ground plates.
+
+6.20 **Metal1 straps left notches at guard rings.** In bias_cascode, the strap from
+the sinks' ring to the gnd riser began inside xms4's ring and ended 0.1 um from
+another strap (M1.b); it is drawn from the ring's inner edge. In bias_base, the
+strap from MX's ring up to MXC's ended at the ring's old inner edge, and when MXC
+grew from 2.5 to 2.64 um (3.10) it stood 0.07 um into the ring's opening (M1.b,
+signoff run signoff/bias_base.toml, 2026-12-22); it ends at the new edge.
 
 ## 7. Intercept
 
@@ -362,3 +472,56 @@ tail falls to a quarter, the cubic intercept to -21.8, -22.6 and -21.1 dBm at tt
 slow_cold and fast_hot, and the model bench at tt read -23.7 dBm with its gain
 agreement still 0.05 dB. The gain at 30 GHz stays 18.4 dB, so only the intercept
 row catches it.
+
+## 9. Power-down
+
+9.1 **Switched headers put the rail on devices that were still off.** The first
+power-down cut opened each block's header at once. At turn-on the rail reached vcc
+while the reference copies and Qref were still off, so their collectors followed it
+(Qb and Qref at 2.0 V Vce), and the tail loop's pass device saw 2.0 V from gate to
+drain (standby, tt). At turn-off the reference stopped before the rail fell, and Qb
+saw 1.72 V. The header's gate now falls through 100 kohm and 1.5 pF, a pulldown
+empties bias_base's rail as it opens, and hv cascodes, their gates at 0.85 on_h,
+hold the copies' and Qref's collectors under 1.3 V whatever their rail does.
+
+9.2 **A rail pulldown in bias_cascode drained the hold.** The rail met vcas through
+the chain's top resistor, so pulling it down took vcas from the hold to 0.66 V, and
+Q3 and Q4 saw 1.86 V at turn-off (standby, tt). The chain has its own header, and
+bias_cascode's rail is left to fall.
+
+9.3 **A leak through the chain's foot turned Q5 on at fast_hot.** With the chain
+opened at its foot, the held nd fed the foot's devices, and through them the rail
+and the pass device fed itail: Q5 drew 2.9 uA and the off current reached 6.2 uA
+(standby, fast_hot). itail is held at ground while off, and the chain opens below
+vbb, so that nd falls to ground through Qd.
+
+9.4 **vcas rose before Q1 conducted, or sagged after.** Q1's Vce is cm, about vcas
+less a small Vbe while Q1 is off. When vcas reached its on value before bias_base
+turned Q1 on, Q1 saw 1.6 V at fast_hot; when the chain came late, Q2's and Q3's base
+currents pulled the 2 uA hold down and Q2 saw 1.56 V (standby, fast_hot). The hold
+is 0.72 vcc, which Q1 stands off and Q2 stands on; the chain's switch and both of
+bias_cascode's headers follow a gate that opens after bias_base's, and itail comes
+with the chain. cvb1 is 0.2 pF, so that the mirror charges Q1's base in 0.1 us. The
+greatest Vce through both edges is then 1.41 V (fast_hot).
+
+9.5 **Newton's operating point failed at some corners.** After the enable logic came
+into the bias blocks, the ac, noise, function and two-tone benches at fast_cold and
+the stability bench at slow_hot and fast_hot failed their operating point: gmin
+stepping, source stepping and the transient start all failed, with Q3 named. Any
+small change to the circuit moved the failure elsewhere; the logic as ideal sources
+converged. pivtol 1e-11 cleared all but one case, and skipping to the transient
+start cleared all but ran over 10 minutes under the two-tone bench's reltol of
+1e-6. gmin of 1e-11 S cleared every case and every corner since, and is the
+configuration's option.
+
+9.6 **The power bench's start failed two mismatch samples.** At t = 0 vcc is 0 V and
+many nodes have no DC path; two of 30 samples at tt failed the operating point, and
+one the ramp ("timestep too small" at 0.78 us). A 1 Tohm shunt on every node and
+trtol=1 in the power, standby and yield decks clear them.
+
+9.7 **g2 sat at its rail at slow_cold.** bias_cascode's header dropped 47 mV at
+0.7 mA at ss and -40 C, and g2 came within 47 mV of the rail: 193 of the 300
+samples of the first `make yield` at slow_cold counted as stalls, and the loop's DC
+gain was 6 dB. A 200 um header and a 40 um pass device give 128 mV. xm4's Vds then
+reached 1.3175 V at turn-on at slow_cold, against 1.32 V; wider followers (40 um)
+and smaller sinks (4 um) lift the pair's source, and it is 1.27 V.
