@@ -100,13 +100,17 @@ psnim: layout plot-env
 
 # the datasheet's tables (doc/characteristics.csv, doc/model_parameters.csv and the
 # generated tables of doc/datasheet.rst): every bench of the whole circuit at the
-# five corners on the extracted core, in one run; outside CI
+# five corners on the extracted core, in one run; outside CI. signoff sim
+# judges every row at every corner it runs, so supply_power, which binds at tt
+# only, exits 1 where fast_cold draws over 27 mW; the status goes into
+# command.txt, and tables.py fails on any figure that a bench did not print.
 TABLE_BENCHES := ac noise stability function power standby loops twotone model
 datasheet-tables: layout
-	@set -e; out=build/signoff/datasheet.all; \
+	@out=build/signoff/datasheet.all; \
 	cmd="signoff sim -j 6 signoff/enakora.toml $(TABLE_BENCHES) --corner $(subst $(space),$(comma),$(DATASHEET_CORNERS)) --samples 0 --out $$out"; \
-	echo "$$cmd"; $$cmd; \
-	{ echo "command: $$cmd"; echo "date: $$(date -u '+%Y-%m-%d %H:%M UTC')"; \
+	echo "$$cmd"; $$cmd; status=$$?; \
+	test -d $$out/spec || exit 1; \
+	{ echo "command: $$cmd"; echo "exit status: $$status"; echo "date: $$(date -u '+%Y-%m-%d %H:%M UTC')"; \
 	  echo "commit: $$(git describe --always --dirty)"; } > $$out/command.txt
 	python3 doc/tables.py build/signoff/datasheet.all
 

@@ -36,6 +36,7 @@ block_of = net_owner(netlist, CORE, CORE_NETS, OUTSIDE)
 
 # which core ran, and the wiring on the tail against its budget
 show("core_extracted", float(extracted(deck, "fe_core")))
+show("bias_extracted", float(extracted(deck, "bias_base_loop") and extracted(deck, "bias_cascode_loop")))
 show("tail_wire_ff", 1e15 * capacitance(netlist, CORE, "tail"))
 
 band = read_table(run / "noise_band.dat", ["inoise", "onoise"])

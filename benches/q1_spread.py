@@ -28,15 +28,15 @@ GROUPS = {
     "Qref":                    ("bias_base_loop", lambda name, kind, nets: kind == "npn13g2" and nets[1] == "bref"),
     "base-current mirror":     ("bias_base_loop", lambda name, kind, nets: kind == "sg13_hv_pmos"
                                 and nets[1] == "w1g"),
-    "reference diode Qa":      ("bias_base_loop", lambda name, kind, nets: kind == "npn13g2"
-                                and nets[:2] == ("iref", "iref")),
-    "reference copies Qb":     ("bias_base_loop", lambda name, kind, nets: kind == "npn13g2"
-                                and nets[:2] == ("cb", "iref")),
-    "other bias_base npn13G2": ("bias_base_loop", lambda name, kind, nets: kind == "npn13g2"
-                                and nets[0] in ("nx", "tail")),
+    "reference diodes xma":    ("bias_base_loop", lambda name, kind, nets: kind == "sg13_lv_nmos"
+                                and nets[1] == "iref" and "iref" in (nets[0], nets[2])),
+    "reference copies xmb":    ("bias_base_loop", lambda name, kind, nets: kind == "sg13_lv_nmos"
+                                and nets[1] == "iref" and "cb" in (nets[0], nets[2])),
+    "tail and iaux copies":    ("bias_base_loop", lambda name, kind, nets: kind == "sg13_lv_nmos"
+                                and nets[1] == "iref" and {"tm", "nx"} & {nets[0], nets[2]}),
     "bias_base resistors":     ("bias_base_loop", lambda name, kind, nets: kind in ("rppd", "rhigh")),
     "other bias_base MOS":     ("bias_base_loop", lambda name, kind, nets: kind.startswith("sg13_")
-                                and nets[1] != "w1g"),
+                                and nets[1] not in ("w1g", "iref")),
     "Rfeed":                   ("fe_core", lambda name, kind, nets: kind == "rppd" and set(nets[:2]) == {"b1", "vb1"}),
     "rest of the core":        ("fe_core", lambda name, kind, nets: True),
     "bias_cascode":            ("bias_cascode_loop", lambda name, kind, nets: True),

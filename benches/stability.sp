@@ -4,6 +4,7 @@
 * Two copies of the IP. The one in the fixture is kicked in a transient; the
 * second sits between three 50 ohm ports for the S-parameters.
 .include fixture.sp
+.options rshunt=1e10
 
 * supply: the kicked copy through an estimate of its feed, so a kick on vcc moves it
 vsupply supply 0 {vdd}
@@ -35,11 +36,11 @@ ikick_itail 0 xdut.xbody.itail   pulse(0 1m 10.3n 0.2p 0.2p 0.6p 1)
 ikick_vcc   0 vcc          pulse(0 1m 12.8n 0.2p 0.2p 0.6p 1)
 
 .control
-* the operating point of the two copies as a power-up: Newton's point, gmin
-* stepping and source stepping all failed at fast_hot with both bias blocks
-* extracted (Enakora design failures, 9.5). From 0 V, 100 ns steps, the
-* sources ramped over 5 us, held to 20 us.
-optran 1 0 0 100n 20u 5u
+* the operating point of the two copies: Newton's point, gmin stepping and
+* source stepping all failed at fast_hot with both bias blocks extracted, and a
+* transient power-up (optran) ended with the reference source short of its
+* current at slow_hot (Enakora design failures, 9.5); a 10 Gohm shunt at every
+* node (0.2 nA at 2 V) lets Newton's point converge at every corner
 sp lin 237 1G 60G
 wrdata sparameters.dat S_1_1 S_1_2 S_1_3 S_2_1 S_2_2 S_2_3 S_3_1 S_3_2 S_3_3
 

@@ -4,7 +4,7 @@
 * Two copies of the IP, the fixture's and a second one, run twice. First both
 * take -25 dBm tones for the collector stress, the fixture's copy with a static
 * LO and the second with the 29 GHz LO. Then both have a static LO and take
-* -41 and -38 dBm tones for the intercept. At -41 dBm IM3 sits 70 to 80 dB
+* -44 and -41 dBm tones for the intercept. At -44 dBm IM3 sits 75 to 85 dB
 * under the tones, so that run alone takes a fine step and tight tolerances.
 * Each run is 2.5 ns, since the envelope peaks 1 ns in, and 0.5 to 2.5 ns holds
 * two whole beats and whole periods of every tone.
@@ -48,12 +48,14 @@ set filetype=binary
 tran 0.5p 2.5n 0 0.5p
 write twotone_stress.raw
 
-* intercept: -41 dBm into the fixture's copy, -38 dBm into the second, static LO
+* intercept: -44 dBm into the fixture's copy, -41 dBm into the second, static LO
 * At slow_hot a 0.25 ps step read the -41 dBm intercept 0.2 to 0.9 dB off with
 * reltol 1e-5 or 1e-6. A 0.1 ps step with reltol 1e-6 agrees with 0.05 ps and
-* reltol 1e-7 within 0.03 dB.
-alterparam tone=-41
-alterparam tone_sw=-38
+* reltol 1e-7 within 0.03 dB at -41 dBm and 0.11 dB at -44 dBm. From -41 to -38
+* dBm the IM3 slope was 2.81 at slow_hot, where the balun's IM3 partly cancels the
+* LNA's: a pair 3 dB lower reads 2.88 (Enakora design failures, 7.5).
+alterparam tone=-44
+alterparam tone_sw=-41
 alterparam losw=0
 reset
 option reltol=1e-6 vntol=1e-9 abstol=1e-14

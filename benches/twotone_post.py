@@ -54,7 +54,7 @@ tone, levels = tones(stress, "v(source)", "v(outp)", "v(outn)")
 show("tone_stress_dbm", tone)
 show("iip3_stress_dbm", min(intercepts(tone, levels).values()))
 
-# intercept from the -41 and -38 dBm runs, the lower of the two products
+# intercept from the -44 and -41 dBm runs, the lower of the two products
 quiet = read_raw(run / "twotone_low.raw")
 runs = [tones(quiet, f"v(source{copy})", f"v(outp{copy})", f"v(outn{copy})") for copy in ("", "_sw")]
 if not runs[1][0] > runs[0][0] + 1:

@@ -31,12 +31,13 @@ run = Path(os.environ["SIGNOFF_DIR"])
 figures = {"side": side, "window_s": [START, STOP], "step_s": STEP,
            "corner": {key: os.environ.get(f"SIGNOFF_{key.upper()}", "") for key in ("corner", "vdd", "temp", "vlo")}}
 if side == "circuit":
-    # the record is of the extracted core: the netlist that ran must say so
-    core = extracted(expand(run / "run.sp"), "fe_core")
+    # the record is of the three drawn blocks' extractions: the netlist that ran must say so
+    deck = expand(run / "run.sp")
+    core = all(extracted(deck, cell) for cell in ("fe_core", "bias_base_loop", "bias_cascode_loop"))
     figures["core_extracted"] = bool(core)
     show("core_extracted", float(core))
     if not core:
-        raise MeasureError("fe_core ran as its schematic, not as Magic's extraction")
+        raise MeasureError("a drawn block ran as its schematic, not as Magic's extraction")
 
 levels, spectra = {}, {}
 for name, file in RUNS:

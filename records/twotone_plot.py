@@ -1,5 +1,5 @@
 # ---------------------------------------------------------------------------
-# twotone_plot.py: the two-tone record's output spectrum, extracted core against model
+# twotone_plot.py: the two-tone record's output spectrum, extracted circuit against model
 # ---------------------------------------------------------------------------
 # Usage: PLOT_PY records/twotone_plot.py FOLDER PNG (make twotone-plot), where
 # FOLDER holds what make twotone-record left: spectrum_circuit.csv,
@@ -58,7 +58,7 @@ def main():
         fail("the two spectra differ in levels or frequencies")
 
     fig, ax = plt.subplots(figsize=(8, 5), dpi=100)
-    for (freq, low, high, names), label, color in ((circuit, "extracted core", "tab:blue"), (model, "model", "tab:red")):
+    for (freq, low, high, names), label, color in ((circuit, "extracted circuit", "tab:blue"), (model, "model", "tab:red")):
         inside = (freq >= SPAN[0]) & (freq <= SPAN[1])
         level = names[1].split("_")[1]
         ax.plot(freq[inside], high[inside], "-o", color=color, markersize=3, lw=1.2,
@@ -75,7 +75,7 @@ def main():
     ax.set_xlabel("frequency (GHz)")
     ax.set_ylabel("differential output at the quad's input (dBm, 50 ohm)")
     # the command that made the runs is in records/twotone_record.md, beside the date
-    ax.set_title(f"Two-tone output spectrum at tt, static LO: extracted core versus model\n"
+    ax.set_title(f"Two-tone output spectrum at tt, static LO: extracted circuit versus model\n"
                  f"make twotone-record of {facts['date']}; Hann window over 2 to 6 ns", fontsize=9)
     ax.grid(alpha=0.3)
     ax.legend(fontsize=7.5, loc="upper right")

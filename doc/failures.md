@@ -209,12 +209,16 @@ it the pair's tail Qt (0.013 V), the unit out to iaux Qx (0.006 V) and Qref
 (0.17 V). The amplifier lost its tail and drove vb1 to the top; with no iaux the
 tail loop fell, Q5 carried 0.31 mA and Q3 0.15 mA. Over the 300 samples Ic(Q1)
 spread with a sigma of 16.0% of its mean. The cause is the ratio of the two single
-instances, 14% sigma, times a 1.0 V drop at a 1.9 V supply. The reference is now
+instances, 14% sigma, times a 1.0 V drop at a 1.9 V supply. The reference became
 48 diode units against 48 copies, each its own instance (2.0% sigma on the ratio),
-the drop is 0.8 V, and hv cascodes hold the copies' and Qref's collectors. The
-first `make yield` of the new design then found 193 stalls in 300 at slow_cold, all
-from bias_cascode's g2 within 50 mV of its rail (9.7); after that fix `make yield`
-records no stall in the 600 (records/yield.md).
+with a 0.8 V drop and hv cascodes on the copies' and Qref's collectors, and then an
+NMOS mirror of four 5 by 4 um thin-oxide diode units against four copies, each its
+own instance (5.5, 3.10). The first `make yield` of the new design found 193
+stalls in 300 at slow_cold, all from bias_cascode's g2 within 50 mV of its rail
+(9.7). After that fix, and with all three blocks extracted, `make yield` of
+2026-12-22 05:13 UTC records no stall and no sample outside 4.25 to 5.75 mA in the
+600: Ic(Q1) spans 4.520 to 5.095 mA at slow_cold and 4.482 to 5.056 mA at
+slow_hot, and g2 keeps at least 0.126 V from its rail (records/yield.md).
 
 5.5 **Q1's current spread wide under mismatch.** Over the 30 samples at tt Ic(Q1)
 had a sigma of 16% of its mean, because Q1's and Qref's own draws and the
@@ -227,15 +231,23 @@ every sample with one group drawn at a time):
 | 131 mV of feed drop, 24 + 24 units, two Qref units | 5.64% | 3.48% | 2.68% | 1.83% | 1.85% |
 | 164 mV of feed drop, 48 + 48 units, two Qref units | 4.58% | 3.18% | 2.46% | 1.45% | 1.47% |
 | base-current mirror, 48 + 48 units, one Qref unit | 3.05% | 1.70% | 1.72% | 1.43% | 1.44% |
+| base-current mirror, NMOS reference 4 + 4 units, one Qref unit, all blocks drawn | 2.35% | 1.68% | 1.46% | 0.21% | 0.22% |
+
+In the last line Qa and Qb are the NMOS reference's diode units xma and copies
+xmb (sg13_lv, 5 by 4 um).
 
 The feed drop could not go further (3.5): Q1's weight was 0.35 at 131 mV, not the
 0.57 at 34 mV that a 44 mV intrinsic term predicts, so the term is nearer 70 mV.
 The third design drives Qref's base with a current from two hv PMOS units and
 gives Q1 eight times that current from sixteen more; the kit draws no gain
 mismatch, so Q1 copies Qref whatever the area of either, and what is left of
-their shares comes from the gain's dependence on current density. With bias_base
-drawn the figure is 2.69% (`make q1-spread`; section 2 of Enakora review findings
-gives the table). The q1_current_spread row holds it at most 5%.
+their shares comes from the gain's dependence on current density. The fourth
+design replaces the npn13G2 reference units, 10% sigma each, by long thin-oxide
+NMOS in strong inversion (3.10), and runs with all three blocks extracted
+(`make q1-spread` of 2026-12-22, 30 samples at tt; the base-current mirror's
+sixteen and two PMOS units give 0.68%, bias_base's resistors 0.43%, and the
+root sum of squares of every group is 2.40%). The q1_current_spread row holds the
+figure at most 5%; the CI run reads it as 2.35%.
 
 ## 6. Layout
 
@@ -417,6 +429,18 @@ the checked slope is 2.84, inside the band by 0.04. The intercept there rises fr
 slopes of 2.94, 2.90 and 2.84 (scratch copies of the twotone deck at slow_cold,
 0.05 ps step, reltol 1e-7), so the -38 dBm figure reads about 0.5 dB high there.
 
+7.5 **The checked slope left its window at slow_hot.** With both bias blocks
+extracted the lower product's slope from -41 to -38 dBm was 2.799 at slow_hot, and
+the twotone bench failed there (full `signoff run` of 2026-12-22). A finer run of
+the same pair (0.05 ps, reltol 1e-7) gives 2.814, so it is the circuit, not the
+step: the balun's IM3 partly cancels the LNA's there, and the remainder is not yet
+cubic at -41 dBm. Pairs lower down read, at 0.1 ps and reltol 1e-6, 2.884 from -44
+to -41 dBm and 2.958 from -47 to -44 dBm, and at 0.05 ps and reltol 1e-7 3.024
+from -47 to -44 dBm (scratch copies of the twotone deck at slow_hot). At 0.1 ps
+the -44 dBm intercept reads 0.11 dB under the finer run, and the -47 dBm one 0.21
+dB, so -47 dBm would need the finer step, twice the time. The bench now reads
+the intercept from -44 and -41 dBm tones at 0.1 ps; the window stays 3 +- 0.2.
+
 ## 8. Behavioural model
 
 Figures come from the model bench (`signoff sim signoff/enakora.toml model`) on the
@@ -513,6 +537,18 @@ converged. pivtol 1e-11 cleared all but one case, and skipping to the transient
 start cleared all but ran over 10 minutes under the two-tone bench's reltol of
 1e-6. gmin of 1e-11 S cleared every case and every corner since, and is the
 configuration's option.
+With both bias blocks extracted the stability bench, which solves two copies of
+the IP at once, failed again: at fast_hot every method failed, and at slow_hot
+only ngspice's transient fallback converged (full `signoff run` of 2026-12-22).
+An optran power-up first in the deck (100 ns steps, 5 us ramp) cleared fast_hot
+but failed slow_hot, and with 10 ns steps and a 2 us ramp it ended at a false
+point: the reference source gave 0.5 uA of its 100 uA, the pin sat at 65 mV and
+the two copies drew 2.9 mA in all, against 21.8 mA (scratch copies of the
+stability deck at slow_hot). A 1 Tohm shunt on every node converged slow_hot at
+the true point (pin 0.592 V, 94.1 uA delivered, 21.8 mA, as the power bench) but
+not fast_hot; 10 Gohm (0.2 nA at 2 V) converges all five corners with no
+fallback, and is the stability deck's option (`signoff sim signoff/enakora.toml
+stability --corner C`, each corner, 2026-12-22).
 
 9.6 **The power bench's start failed two mismatch samples.** At t = 0 vcc is 0 V and
 many nodes have no DC path; two of 30 samples at tt failed the operating point, and

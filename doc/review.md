@@ -2,68 +2,73 @@
 
 The design review table (Enakora design review) holds each failing case and its
 fix. This page gives, for each, the test or run that covers it and what that run
-showed. Unless another run is named, every figure is from the CI run of 2026-12-21
-(`.ci/run` on a clean clone, which runs `signoff run` on signoff/core.toml and
-signoff/enakora.toml), on the extracted core with the bias blocks, coils and quad
-as schematics. The corners are given in the order tt, slow_cold, slow_hot,
-fast_cold, fast_hot.
+showed. Unless another run is named, every figure is from the CI run of 2026-12-22
+(`.ci/run` on a clean clone, which runs `signoff run` on signoff/core.toml,
+signoff/bias_base.toml, signoff/bias_cascode.toml and signoff/enakora.toml), with
+fe_core, bias_base_loop and bias_cascode_loop extracted and the coils and quad as
+schematics. The corners are given in the order tt, slow_cold, slow_hot, fast_cold,
+fast_hot.
 
 ## 1. Findings
 
-Every finding below is covered by its run. The figures of S1, T1 and the model's
-part of T5 come from `make datasheet-tables` of 2026-12-21 (every bench of the whole
-circuit at the five corners, the same benches that CI runs).
+Every finding below but U4 is covered by its run. The figures of S1, T1 and the
+model's part of T5 come from `make datasheet-tables` of 2026-12-22 05:30 UTC (every
+bench of the whole circuit at the five corners, the same benches and design that
+CI runs).
 
 | finding | test or run | what it showed |
 |---|---|---|
-| R1, quad switches at threshold | power: the on switch's Vgs and Ron; function and twotone with a switching 29 GHz LO | Vgs is vlo at every corner (1.20, 1.08, 1.08, 1.32, 1.32 V) and Ron is 107, 125, 149, 86 and 109 ohm. The function row is met at every corner with the switching LO (21.9 dB or more). |
-| R2, Vce swing with the emitter counted | twotone, 2.5 ns at -25 dBm per tone, static and switching LO, each device's peak | The greatest peak is Q2's, 1.33, 1.36, 1.26, 1.43 and 1.30 V; Q3's is 1.21 V at fast_cold. The static and switching runs differ by under 7 mV. |
-| R3, base feed and ballast tracking | power: Ic(Q1), the q1_current row; the planted fault ballast_mismatch | Ic(Q1) is 4.94, 4.79, 4.72, 5.01 and 5.23 mA, within -5.6% and +4.5% of 5.0 mA. The fault is caught; on a copy with its patch applied, Ic(Q1) is 3.92 mA at tt (`signoff sim signoff/enakora.toml power --corner tt`, 2026-12-21). |
-| R4, Q3's own base feed | power: the Q3/Q4 split; ac: the imbalance | Without mismatch the split is under 1e-7 %. The imbalance is 0.22, 0.21, 0.21, 0.20 and 0.22 dB. |
-| R5, delivered reference current | power: the delivered current | 92.7, 91.9, 93.3, 92.0 and 93.5 uA reach the pin; bias_base is sized for 92.7 uA. |
-| R6, every npn13G2 under the Vce rule | power: vce_operating over every npn13G2 found in the netlist that ran; tests/test_devices.py | All 14 listed devices are found at every corner, which is the schematic's own count. The greatest operating Vce is 1.21 V (fast_cold). |
-| R7, stability that AC alone can't see | stability: differential and common-mode k and mu, kicks at six nodes with the quad attached; loops: both bias loops opened inside the whole circuit | k is 317 or more and mu 1.84 or more; the common mode's mu is 1.86 or more. Ringing 1 to 2 ns after a kick is at most 0.012 of the first response. The bias loops keep 53.2 and 97.9 degrees of margin or more. |
-| R8, noise share of the balun | noise: each block's share of the output noise at 30 GHz, blocks found by the nets each device touches | At tt the LNA gives 29.7%, the balun 7.2%, the quad 2.1% and the bias 0.003%; at slow_hot 37.9%, 11.4%, 2.4% and 0.004%. The balun's share rose from 4.8% and 7.8% with the Nx=4 pair. |
-| R9, cascode base headroom | power: Q1's base-collector voltage and Q2's Vce | Q1's base-collector is at most 0.17 V forward (slow_cold). Q2's Vce is 1.12, 1.15, 1.10, 1.16 and 1.09 V. |
-| S1, IIP3 from compression alone | tests/test_tones.py; tests/test_model_fit.py; the model bench's iip3 row | A third-order term turned 73 degrees reads 5.3 dB high from a magnitude-only fit; the complex fit finds it exactly, and a simulated model gives its k3 back within 0.1 % and 0.05 deg. On the extracted circuit the fitted term is turned 90 degrees from the linear one at tt, and from -17 to 117 degrees over the corners. The model's intercept is -5.57, -8.48, 0.71, -7.43 and -8.00 dBm; the cubic of the compression run alone gives -5.35, -8.48, 0.97, -7.42 and -7.96 dBm. |
-| S2, extracted rows judged on schematics | signoff/core.toml (kind analog); fe_core's layout key in signoff/enakora.toml; the core_extracted row; the layout fault q4_emitter_strap | core passes: no DRC error, LVS matched, and the noise figure on the extraction is 2.22, 1.99, 3.31, 1.36 and 2.32 dB. core_extracted is 1 at every corner, and the fault is caught by LVS ("port degn lacks 1 npn13g2 emitter"). |
-| T1, model agreement by construction | model_gain_agreement; the planted fault tail_sense_width | The model's switching-LO gain at 30 GHz, driving the real quad beside the extracted circuit in one transient at -40 dBm, differs from the circuit's by 0.046, 0.077, 0.078, 0.027 and 0.027 dB; the static-LO gains of the same corners differ from the switching ones by 0.8 to 1.5 dB. Without the cross admittances between the outputs the static-LO gain read 0.27 dB high at tt (Enakora design failures, 8.1). The fault takes the model's intercept to -23.7 dBm at tt (model bench on a copy with its patch, 2026-12-21). |
-| T2, tail capacitance | tail_wire; phase_error_3sigma and its slow_hot twin | The tail carries 1.66 fF of extracted wiring against its 6 fF budget. Mean plus three sigma of the phase error is 3.63 deg at tt (worst sample 3.18 deg) and 3.42 deg at slow_hot. |
-| T3, loop margins on real loads | loops (bias_loop_base_margin, bias_loop_cascode_margin) | 72.9, 69.8, 89.1, 53.2 and 71.7 deg for bias_base; 101.3, 107.9, 108.2, 97.9 and 103.3 deg for bias_cascode. |
-| T4, probes and noise map on a flat extraction | tests/test_netlist.py, tests/test_devices.py; power, twotone and noise on the extraction | The tests fail a missing or unlisted npn13G2, a noise generator that touches no marked net and a block with no noise. On the extraction every device is found and each block's share is above zero at every corner. |
-| T5, intercept past the IM3 onset | twotone_iip3 with its slope check; the model bench's cubic residual | See section 2. The model's third-order term is fitted on the four levels from -40 to -29 dBm, where its residual is at most 0.0019 dB and 0.0077 deg; the compression run goes on to the 1 dB point, -19.58, -19.06, -18.28, -20.32 and -19.83 dBm. |
+| R1, quad switches at threshold | power: the on switch's Vgs and Ron; function and twotone with a switching 29 GHz LO | Vgs is vlo at every corner (1.20, 1.08, 1.08, 1.32, 1.32 V) and Ron is 107, 125, 149, 86 and 109 ohm. The function row is met at every corner with the switching LO (22.0 dB or more). |
+| R2, Vce swing with the emitter counted | twotone, 2.5 ns at -25 dBm per tone, static and switching LO, each device's peak | The greatest peak is Q2's, 1.36, 1.31, 1.29, 1.46 and 1.33 V; Q3's is 1.21 V at fast_cold. The static and switching runs differ by under 7 mV. |
+| R3, base feed and its tracking | power: Ic(Q1), the q1_current row; the planted fault sense_sheet | Ic(Q1) is 4.95, 4.80, 4.76, 5.14 and 5.05 mA, within -4.9% and +2.9% of 5.0 mA. Since U3 a base-current mirror feeds Q1's base and the rppd ballast is gone, and with it the fault ballast_mismatch; sense_sheet gives bias_base's 2 um sense resistor the length of a 1 um bar's formula, in the schematic and the layout alike, so Q1 runs near twice its current, and the q1_current row must fail on a copy with its patch. |
+| R4, Q3's own base feed | power: the Q3/Q4 split; ac: the imbalance | Without mismatch the split is under 1e-7 %. The imbalance is 0.19, 0.24, 0.17, 0.18 and 0.18 dB. |
+| R5, delivered reference current | power: the delivered current | 94.7, 94.5, 94.1, 95.2 and 94.9 uA reach the pin; bias_base is sized for 92.7 uA. |
+| R6, every npn13G2 under the Vce rule | power and standby: Vce over every npn13G2 found in the netlist that ran; tests/test_devices.py | All 9 listed devices (Q1 to Q5, Q5's reference, Qref, the chain's foot and the tail loop's Widlar copy) are found at every corner. The greatest operating Vce is 1.19 V (fast_cold); in mode 2 and through its edges 1.41 V (fast_hot). |
+| R7, stability that AC alone can't see | stability: differential and common-mode k and mu, kicks at six nodes with the quad attached; loops: both bias loops opened inside the whole circuit | k is 314 or more and mu 1.84 or more; the common mode's mu is 1.86 or more. Ringing 1 to 2 ns after a kick is at most 0.017 of the first response. The bias loops keep 54.6 and 100.9 degrees of margin or more. |
+| R8, noise share of the balun | noise: each block's share of the output noise at 30 GHz, blocks found by the nets each device touches | At tt the LNA gives 29.8%, the balun 7.1%, the quad 2.1% and the bias 0.004%; at slow_hot 38.0%, 11.3%, 2.3% and 0.005%. |
+| R9, cascode base headroom | power: Q1's base-collector voltage and Q2's Vce | Q1's base-collector is at most 0.12 V forward (slow_cold). Q2's Vce is 1.15, 1.10, 1.13, 1.19 and 1.12 V. |
+| S1, IIP3 from compression alone | tests/test_tones.py; tests/test_model_fit.py; the model bench's iip3 row | A third-order term turned 73 degrees reads 5.3 dB high from a magnitude-only fit; the complex fit finds it exactly, and a simulated model gives its k3 back within 0.1 % and 0.05 deg. The model's intercept is -4.51, -8.94, 1.14, -6.12 and -6.46 dBm; the cubic of the compression run alone gives -4.12, -8.97, 1.39, -6.06 and -6.37 dBm. |
+| S2, extracted rows judged on schematics | signoff/core.toml, signoff/bias_base.toml and signoff/bias_cascode.toml (kind analog); the layout keys in signoff/enakora.toml; the rows core_extracted and bias_extracted; the layout fault q4_emitter_strap | Each block passes alone: no DRC error and LVS matched. core_extracted and bias_extracted are 1 at every corner, and the fault is caught by LVS. signoff still labels every enakora row "met on the schematic" (signoff/pending, a 'tool:' row). |
+| T1, model agreement by construction | model_gain_agreement; the planted fault tail_sense_width | The model's switching-LO gain at 30 GHz, driving the real quad beside the extracted circuit in one transient at -40 dBm, differs from the circuit's by 0.047, 0.079, 0.079, 0.027 and 0.027 dB. The fault draws the tail's sense resistor at a quarter of its width, and the model's iip3 row must fail on a copy with its patch. |
+| T2, tail capacitance | tail_wire; phase_error_3sigma and its slow_hot twin | The tail carries 1.66 fF of extracted wiring against its 6 fF budget. Mean plus three sigma of the phase error is 3.45 deg at tt (worst sample 2.97 deg) and 3.25 deg at slow_hot. |
+| T3, loop margins on real loads | loops (bias_loop_base_margin, bias_loop_cascode_margin), with both bias blocks extracted | 76.9, 74.2, 84.4, 54.6 and 75.8 deg for bias_base; 103.6, 104.9, 107.8, 100.9 and 106.1 deg for bias_cascode. |
+| T4, probes and noise map on a flat extraction | tests/test_netlist.py, tests/test_devices.py; power, twotone, standby and noise on the extraction | The tests fail a missing or unlisted npn13G2, a noise generator that touches no marked net and a block with no noise. On the extraction every device is found and each block's share is above zero at every corner. |
+| T5, intercept past the IM3 onset | twotone_iip3 with its slope check; the model bench's cubic residual | See section 2. The model's third-order term is fitted on the four levels from -40 to -29 dBm, where its residual is at most 0.0017 dB and 0.0052 deg; the compression run goes on to the 1 dB point, -19.10, -18.64, -17.58, -19.84 and -19.11 dBm. |
+| U1, vcas and vbb floating when off | standby: standby_vce, the greatest Vce of every npn13G2 with en low and through both edges; the planted fault chain_switch_early | 1.31, 1.32, 1.30, 1.39 and 1.41 V against 1.5 V. chain_switch_early takes the chain switch's gate from on_h, which rises at once with en, in place of the headers' gate, and the standby_vce row must fail on a copy with its patch. |
+| U2, turn-on slowed by the compensation nodes | standby: on_time, on_peak_q1_current, off_time; loops: both margins | On time 0.60, 0.82, 0.79, 0.49 and 0.49 us against 2 us; peak Ic(Q1) through turn-on 5.42, 5.17, 4.76, 6.48 and 6.09 mA against 7.5 mA; off time 0.023 to 0.032 us against 0.5 us. Supply current with en low 1.08 to 2.78 uA against 5 uA, the iref pin at 0.16 V or less against 0.9 V. |
+| U3, Ic(Q1) over mismatch | q1_current_spread (30 samples at tt); bias_stall; `make q1-spread`; `make yield` | sigma over mean is 2.35% against 5%, and no tt sample stalls. `make q1-spread` of 2026-12-22: Q1 1.68%, Qref 1.46%, the base-current mirror 0.68%, bias_base's resistors 0.43%, the NMOS reference diodes and copies 0.21% and 0.22%. `make yield` of 2026-12-22: no stall and no sample outside 4.25 to 5.75 mA in 300 at slow_cold and 300 at slow_hot (records/yield.md). |
+| U4, the capacitive mixer's intercept | none yet | Open: the capacitive mixer is not built (signoff/pending, capacitive_mixer). |
+| U5, sg13_lv ratings | lv_rating_on (power bench, mode 1) and lv_rating_standby (standby bench, mode 2 and both edges) | Mode 1: 0.90, 1.11, 0.91, 0.89 and 0.83 V; mode 2: 1.14, 1.22, 1.08, 1.20 and 1.12 V, against 1.32 V. The quad's switches see vlo, at most 1.32 V at the fast corners, and are printed apart (lv_quad_max_v). |
 
 ## 2. Figures that bear on later work
 
-The twotone bench reads the transistors' static-LO intercept from -41 and -38 dBm
+The twotone bench reads the transistors' static-LO intercept from -44 and -41 dBm
 tones, although the IIP3 row binds on the model. The row twotone_iip3 holds the
--38 dBm intercept, and the bench fails unless the IM3 slope of the product that
+-41 dBm intercept, and the bench fails unless the IM3 slope of the product that
 sets it lies within 3 +- 0.2. The -25 dBm figures come from the same bench's
 stress run. The table below is from the CI run.
 
 | figure | tt | slow_cold | slow_hot | fast_cold | fast_hot |
 |---|---|---|---|---|---|
-| intercept from -41 dBm tones (dBm) | -5.72 | -8.44 | -1.65 | -7.59 | -7.85 |
-| intercept from -38 dBm tones (dBm) | -5.82 | -8.18 | -1.59 | -7.72 | -7.94 |
-| IM3 slope, lower product 28.5 GHz | 3.07 | 2.83 | 2.96 | 3.09 | 3.06 |
-| IM3 slope, upper product 31.5 GHz | 3.11 | 2.81 | 2.57 | 3.13 | 3.09 |
-| reading from -25 dBm tones (dBm) | -12.73 | -12.67 | -8.55 | -16.60 | -12.82 |
-| peak Vce at -25 dBm (V) | 1.332 | 1.362 | 1.265 | 1.431 | 1.301 |
+| intercept from -44 dBm tones (dBm) | -4.88 | -9.01 | -2.03 | -6.43 | -6.24 |
+| intercept from -41 dBm tones (dBm) | -4.84 | -8.86 | -1.85 | -6.44 | -6.26 |
+| IM3 slope, lower product 28.5 GHz | 2.97 | 2.91 | 2.88 | 3.01 | 3.01 |
+| IM3 slope, upper product 31.5 GHz | 2.98 | 2.90 | 2.78 | 3.05 | 3.06 |
+| reading from -25 dBm tones (dBm) | -11.09 | -11.14 | -7.18 | -15.15 | -10.54 |
+| peak Vce at -25 dBm (V) | 1.358 | 1.311 | 1.293 | 1.456 | 1.329 |
 
 The lower product sets the intercept at every corner. At slow_hot the upper
 product sits in a partial null between the LNA's and the balun's IM3 and is printed
-only. The lowest intercept, -8.2 dBm at slow_cold, lies about 10 dB over the
--18 dBm limit of the model's row. At slow_cold the checked slope, 2.83, lies near
-the edge of its window, and the intercept still rises with level: runs at -47 and
--44 dBm read -8.41 and -8.32 dBm (scratch copy of the twotone deck on the
-schematic, 0.05 ps step, reltol 1e-7, before the core was drawn), so the -38 dBm
-figure reads about 0.5 dB high there. The first cut quoted the -25 dBm reading,
--16.5 dBm at fast_cold, as a 1.5 dB margin. Those tones lie past the onset of IM3
-near -28 dBm per tone, where the balun's pair runs out of tail current (Enakora
-design failures, section 7).
+only, and the checked slope from -41 to -38 dBm was 2.80, outside its window, so
+the pair moved 3 dB down (Enakora design failures, 7.5). The lowest intercept,
+-8.86 dBm at slow_cold, lies about 9 dB over the -18 dBm limit of the model's row.
+Tones of -25 dBm lie past the onset of IM3 near -28 dBm per tone, where the balun's
+pair runs out of tail current (Enakora design failures, section 7); their Vce of
+1.456 V at fast_cold is 44 mV under the rating.
 
-Supply power is 26.0 mW at fast_cold and 25.5 mW at fast_hot, against 27 mW, which
-binds at tt only.
+Supply power is 27.84 mW at fast_cold and 26.66 mW at fast_hot, against 27 mW,
+which binds at tt only: the rebuilt bias blocks add 0.7 to 1.8 mW over the
+corners (24.10 mW at tt, 23.10 mW before).
 
 ## 3. Crossings
 
@@ -71,7 +76,10 @@ Each block's bench (lna_block, balun_block, bias_block) and the whole circuit's 
 power, noise, loops and twotone benches were run at the crossings of the
 specification's ranges by `make crossings`, which runs
 `signoff sim -j 2 crossings/crossings.toml BENCHES --corner CORNER` one corner at a
-time, on 2026-12-21, on the extracted core (the same design as the CI run). The
+time, on 2026-12-21, on the extracted core with the bias blocks as schematics.
+That was the design before the bias was rebuilt for mismatch and power-down and
+drawn (the CI run of 2026-12-21), so the figures below are not this release's; a
+rerun on this design is under way and replaces them when it ends. The
 configuration is not in signoff/, so CI does not run it, and its rows repeat the
 specification's limits and the project's own. Its corners are these.
 

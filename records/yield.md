@@ -6,24 +6,24 @@ whole circuit up and reads Ic(Q1) and both loop outputs 5 to 6 us later, on 300 
 mismatch samples at each corner. A sample stalls when Ic(Q1) lies outside 3 to 7.5 mA or a loop
 output comes within 50 mV of its block's rail or of ground.
 
-Status: STALLS FOUND
+Status: PASSED
 
 | item | value |
 |---|---|
-| date (`date -u`) | Tue Dec 22 02:41:30 UTC 2026 |
-| command | `make yield YIELD_JOBS=3` |
-| run | `signoff sim -j 3 signoff/enakora.toml yield --corner slow_cold,slow_hot --samples 300 --out build/signoff/yield` |
-| commit | a899290-dirty |
-| wall time | 732 s |
+| date (`date -u`) | Tue Dec 22 05:13:12 UTC 2026 |
+| command | `make yield YIELD_JOBS=5` |
+| run | `signoff sim -j 5 signoff/enakora.toml yield --corner slow_cold,slow_hot --samples 300 --out build/signoff/yield` |
+| commit | 3b55d27-dirty |
+| wall time | 333 s |
 
 Each corner's samples gave the figures below.
 
 | corner | samples read | stalled | outside 4.25 to 5.75 mA | least Ic(Q1) (mA) | greatest Ic(Q1) (mA) | least w1 headroom (V) | least g2 headroom (V) |
 |---|---|---|---|---|---|---|---|
-| slow_cold | 300 | 193 | 0 | 4.355 | 5.265 | 0.905 | 0.010 |
-| slow_hot | 300 | 0 | 0 | 4.514 | 5.441 | 0.895 | 0.098 |
+| slow_cold | 300 | 0 | 0 | 4.520 | 5.095 | 0.910 | 0.126 |
+| slow_hot | 300 | 0 | 0 | 4.482 | 5.056 | 0.904 | 0.257 |
 
-Stalled samples at slow_cold: 2, 3, 4, 6, 9, 10, 12, 13, 17, 19, 21, 24, 27, 28, 29, 30, 31, 33, 34, 35, 36, 38, 40, 41, 42, 43, 44, 47, 49, 51, 52, 54, 56, 57, 58, 60, 63, 64, 65, 66, 67, 69, 70, 71, 72, 73, 74, 75, 77, 79, 80, 81, 84, 86, 89, 90, 91, 92, 93, 95, 102, 103, 104, 106, 107, 108, 109, 110, 114, 115, 116, 117, 118, 119, 120, 121, 122, 123, 124, 125, 126, 128, 129, 130, 132, 133, 134, 135, 137, 138, 139, 140, 142, 145, 146, 147, 148, 149, 150, 151, 152, 155, 157, 158, 159, 160, 161, 162, 164, 166, 167, 168, 169, 170, 171, 172, 174, 176, 179, 180, 181, 183, 186, 187, 190, 191, 193, 194, 196, 198, 200, 201, 202, 205, 206, 208, 209, 211, 213, 214, 215, 216, 219, 221, 224, 225, 227, 228, 229, 230, 231, 232, 234, 235, 236, 237, 238, 239, 240, 242, 244, 245, 246, 247, 248, 249, 250, 251, 254, 255, 258, 260, 262, 264, 266, 267, 271, 274, 275, 276, 282, 283, 284, 285, 287, 289, 290, 291, 292, 293, 295, 298, 299. Outside the window: none.
+Stalled samples at slow_cold: none. Outside the window: none.
 Stalled samples at slow_hot: none. Outside the window: none.
 
-signoff sim exited with 1; its output is build/yield.log.
+signoff sim exited with 0; its output is build/yield.log.
