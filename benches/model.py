@@ -6,7 +6,7 @@
 #   1. characterise the circuit: AC over the band with the static LO (S11, the
 #      gain to c2, the power into the quad, the Norton currents at the outputs,
 #      the cross admittances between them, and from 1 to 100 GHz each output's
-#      impedance), .noise, and a 30 GHz single-tone compression run at eight
+#      impedance), .noise, and a 30 GHz single-tone compression run at seven
 #      levels;
 #   2. fit the model's parameters (measure.model_fit) and write its card;
 #   3. compile model/enakora.va with OpenVAF into this run's folder and run the
@@ -45,7 +45,7 @@ FP = 30e9                     # the pole of the lag basis of both gains
 RS = 50.0
 
 # the compression run: available dBm of each level, as circuit_compression.sp runs them
-LEVELS = [-40, -36, -32, -29, -25, -21, -16, -11]
+LEVELS = [-40, -36, -32, -29, -25, -21, -16]
 CUBIC = 4                     # the cubic is fitted on the lowest four, below the onset near -28 dBm
 RESIDUAL_DB, RESIDUAL_DEG = 0.1, 1.0
 BAND_ERROR = 0.05             # output impedance: greatest relative error in the band

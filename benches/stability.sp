@@ -39,13 +39,15 @@ ikick_vcc   0 vcc          pulse(0 1m 12.8n 0.2p 0.2p 0.6p 1)
 * the operating point of the two copies: Newton's point, gmin stepping and
 * source stepping all failed at fast_hot with both bias blocks extracted, and a
 * transient power-up (optran) ended with the reference source short of its
-* current at slow_hot (Enakora design failures, 9.5); a 10 Gohm shunt at every
-* node (0.2 nA at 2 V) lets Newton's point converge at every corner
+* current at slow_hot (Enakora design failures, 9.5). A 10 Gohm shunt at every
+* node (0.2 nA at 2 V) lets Newton's point converge at four corners; at slow_cold
+* ngspice's transient start finds it. The post checks the point by the supply
+* current of the two copies at the kick run's start.
 sp lin 237 1G 60G
 wrdata sparameters.dat S_1_1 S_1_2 S_1_3 S_2_1 S_2_2 S_2_3 S_3_1 S_3_2 S_3_3
 
-save v(outp) v(outn) v(rfin) v(xdut.xbody.vb1) v(xdut.xbody.vcas) v(xdut.xbody.vbb) v(xdut.xbody.itail) v(vcc)
+save v(outp) v(outn) v(rfin) v(xdut.xbody.vb1) v(xdut.xbody.vcas) v(xdut.xbody.vbb) v(xdut.xbody.itail) v(vcc) i(vsupply)
 tran 0.5p 15.3n 0 1p
-wrdata kick.dat v(outp) v(outn) v(rfin) v(xdut.xbody.vb1) v(xdut.xbody.vcas) v(xdut.xbody.vbb) v(xdut.xbody.itail) v(vcc)
+wrdata kick.dat v(outp) v(outn) v(rfin) v(xdut.xbody.vb1) v(xdut.xbody.vcas) v(xdut.xbody.vbb) v(xdut.xbody.itail) v(vcc) i(vsupply)
 .endc
 .end

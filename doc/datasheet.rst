@@ -278,7 +278,7 @@ fits it on the extracted circuit at the same corner:
   error of those currents at 30 GHz, and from 1 to 100 GHz each output's impedance
   and the current into the other, shorted output (the cross admittances);
 * .noise gives en at 30 GHz, the quad's own share taken out;
-* a 30 GHz single-tone transient at eight levels from -40 to -11 dBm gives the
+* a 30 GHz single-tone transient at seven levels from -40 to -16 dBm gives the
   complex third-order term from the four lowest, where the cubic holds (the fit's
   residual there must stay within 0.1 dB and 1 deg), and the input 1 dB compression
   point from the whole run.

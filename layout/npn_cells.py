@@ -3,7 +3,15 @@
 # ---------------------------------------------------------------------------
 # Usage: npn_cells.py OUTDIR NX [NX ...]; writes OUTDIR/npn13G2_NxN.gds each.
 import os
+import shutil
 import sys
+import tempfile
+
+# The kit's PCell library writes each preprocessed module to the temporary
+# folder under a fixed name and removes it after import, so two builds at once
+# (the planted faults' builds run together) remove each other's files. Each
+# run takes a folder of its own.
+tempfile.tempdir = tempfile.mkdtemp(prefix="npn_cells_")
 
 kit = os.path.join(os.environ.get("PDK_ROOT", "/opt/pdk"), "ihp-sg13g2",
                    "libs.tech", "klayout", "python")
@@ -28,3 +36,5 @@ for nx in sys.argv[2:]:
         if cell.cell_index() != top.cell_index():
             layout.delete_cell(cell.cell_index())
     top.write(os.path.join(outdir, "npn13G2_Nx%s.gds" % nx))
+
+shutil.rmtree(tempfile.tempdir, ignore_errors=True)

@@ -65,6 +65,11 @@ xrtdl ntdl 0 0 rppd w=2u l=2.31u b=0
 rvcasl vcasl 0 200k
 rvbbl vbbl 0 80k
 
+* no DC path for many nodes while the supply is at 0 V: a 1 Tohm shunt on every
+* node and trtol=1, as the power bench has; without them the start failed at the
+* crossing fast_cold_passives_worst (make crossings, 2026-12-22)
+.options rshunt=1e12 trtol=1
+
 .control
 save vccb#branch vccc#branch vc1#branch vmt#branch vmb2#branch vmref#branch
 + iref vb1 b1 iaux vcas vbb itail e2 et c2 w1l w1gl g2l g2gl

@@ -1,13 +1,16 @@
 * ---------------------------------------------------------------------------
 * circuit_compression.sp: single-tone compression of the extracted circuit at 30 GHz
 * ---------------------------------------------------------------------------
-* The fixture with a static LO and one 30 GHz tone, at eight available levels
-* from -40 to -11 dBm, one run each. The model's third-order term is fitted on
+* The fixture with a static LO and one 30 GHz tone, at seven available levels
+* from -40 to -16 dBm, one run each. The model's third-order term is fitted on
 * the four lowest, below the onset near -28 dBm where the balun's pair runs out
-* of tail current; the higher four carry the run past its 1 dB compression
-* point. Over the four lowest the gain moves by thousandths of a dB and tenths
-* of a degree, so the run takes the tight tolerances and the 0.1 ps step that
-* the two-tone bench uses for its low-level run.
+* of tail current; the higher three carry the run past its 1 dB compression
+* point, -17.6 to -19.8 dBm over the corners. Over the four lowest the gain
+* moves by thousandths of a dB and tenths of a degree, so they take the tight
+* tolerances and the 0.1 ps step that the two-tone bench uses for its low-level
+* run. The higher three, which only place the 1 dB point, take 0.25 ps: at
+* -25 dBm it reads the gain 0.008 dB from 0.1 ps, in 22 s against 49 s (scratch
+* copies of this deck at tt, 2026-12-22).
 * Each run is 2 ns; 1 to 2 ns holds 30 whole periods, after the tanks and the
 * coupling capacitors have settled to the tone.
 
@@ -45,19 +48,15 @@ tran 0.1p 2n 0 0.1p
 wrdata compression_4.dat v(source) v(outp) v(outn)
 alterparam level=-25
 reset
-tran 0.1p 2n 0 0.1p
+tran 0.25p 2n 0 0.25p
 wrdata compression_5.dat v(source) v(outp) v(outn)
 alterparam level=-21
 reset
-tran 0.1p 2n 0 0.1p
+tran 0.25p 2n 0 0.25p
 wrdata compression_6.dat v(source) v(outp) v(outn)
 alterparam level=-16
 reset
-tran 0.1p 2n 0 0.1p
+tran 0.25p 2n 0 0.25p
 wrdata compression_7.dat v(source) v(outp) v(outn)
-alterparam level=-11
-reset
-tran 0.1p 2n 0 0.1p
-wrdata compression_8.dat v(source) v(outp) v(outn)
 .endc
 .end

@@ -359,6 +359,14 @@ strap from MX's ring up to MXC's ended at the ring's old inner edge, and when MX
 grew from 2.5 to 2.64 um (3.10) it stood 0.07 um into the ring's opening (M1.b,
 signoff run signoff/bias_base.toml, 2026-12-22); it ends at the new edge.
 
+6.21 **Two layout builds at once removed each other's PCell files.** The kit's
+KLayout PCell library writes each preprocessed module to the temporary folder under
+a fixed name and deletes it after import. The planted faults' builds run together,
+and in the clean-clone CI run of 7819e55 the fault tail_sense_width's build of
+bias_cascode_loop failed with "No such file or directory:
+'/tmp/bondpad_code_pre.py'", so signoff counted the fault as not caught. Each run of
+layout/npn_cells.py now takes a temporary folder of its own.
+
 ## 7. Intercept
 
 Figures marked (sweep) come from ngspice runs of a scratch copy of the whole
@@ -546,9 +554,16 @@ point: the reference source gave 0.5 uA of its 100 uA, the pin sat at 65 mV and
 the two copies drew 2.9 mA in all, against 21.8 mA (scratch copies of the
 stability deck at slow_hot). A 1 Tohm shunt on every node converged slow_hot at
 the true point (pin 0.592 V, 94.1 uA delivered, 21.8 mA, as the power bench) but
-not fast_hot; 10 Gohm (0.2 nA at 2 V) converges all five corners with no
-fallback, and is the stability deck's option (`signoff sim signoff/enakora.toml
-stability --corner C`, each corner, 2026-12-22).
+not fast_hot. Newton's point stays fragile: with 10 Gohm (0.2 nA at 2 V) four
+corners converge and slow_cold takes the transient start; with 1 or 3 Gohm, 100
+Gohm, node guesses on the enable logic, or gmin of 1e-10, some other corner falls
+back or fails, and the failures show a singular matrix at the quad's switches and
+a NaN in the npn13G2 self-heating (scratch copies of the stability deck at each
+corner, 2026-12-22). At slow_cold the transient start lands on the true point:
+22.77 mA for the two copies, against 22.80 mA with Newton's point under another
+shunt, and twice the power bench's 11.40 mA. The deck keeps 10 Gohm, and the
+post now fails unless the two copies draw 18 to 30 mA at the kick run's start,
+which the false point of 2.9 mA does not.
 
 9.6 **The power bench's start failed two mismatch samples.** At t = 0 vcc is 0 V and
 many nodes have no DC path; two of 30 samples at tt failed the operating point, and
@@ -561,3 +576,16 @@ samples of the first `make yield` at slow_cold counted as stalls, and the loop's
 gain was 6 dB. A 200 um header and a 40 um pass device give 128 mV. xm4's Vds then
 reached 1.3175 V at turn-on at slow_cold, against 1.32 V; wider followers (40 um)
 and smaller sinks (4 um) lift the pair's source, and it is 1.27 V.
+
+9.8 **The drawn bias blocks made CI too slow.** With both bias blocks extracted the
+clean-clone CI run of 7819e55 spent 924 s on the whole circuit's benches, where the
+run of d100e18 had spent under 4 minutes in all. Its benches' run folders add up to
+6443 s, 3407 s of them the model bench at five corners (745 s at the longest
+corner) and 1953 s the two-tone bench; the planted faults run the model bench at
+two corners twice more, on the clean copy and on tail_sense_width's. The model
+bench's single-tone compression run was eight 2 ns runs at a 0.1 ps step, 49 s
+each at tt. The three levels above the cubic's four now take 0.25 ps, which reads
+the -25 dBm gain 0.008 dB from 0.1 ps in 22 s, and the -11 dBm level is gone, since
+-16 dBm already lies past the 1 dB point at every corner (-17.6 to -19.8 dBm):
+the model bench at slow_hot took 332 s alone, and its 1 dB point moved 0.009 dB
+(`signoff sim signoff/enakora.toml model --corner slow_hot`, 2026-12-22).

@@ -73,13 +73,11 @@ corners (24.10 mW at tt, 23.10 mW before).
 ## 3. Crossings
 
 Each block's bench (lna_block, balun_block, bias_block) and the whole circuit's ac,
-power, noise, loops and twotone benches were run at the crossings of the
+power, noise, loops, twotone and standby benches were run at the crossings of the
 specification's ranges by `make crossings`, which runs
 `signoff sim -j 2 crossings/crossings.toml BENCHES --corner CORNER` one corner at a
-time, on 2026-12-21, on the extracted core with the bias blocks as schematics.
-That was the design before the bias was rebuilt for mismatch and power-down and
-drawn (the CI run of 2026-12-21), so the figures below are not this release's; a
-rerun on this design is under way and replaces them when it ends. The
+time, on 2026-12-22 from 05:34 to 06:10 UTC, on this release's design with all three
+drawn blocks extracted (the working tree that became commit 7819e55). The
 configuration is not in signoff/, so CI does not run it, and its rows repeat the
 specification's limits and the project's own. Its corners are these.
 
@@ -93,35 +91,49 @@ specification's limits and the project's own. Its corners are these.
 | fast_hot_passives_worst | ff | wcs | bcs | 2.1 | 1.32 | 85 |
 
 slow_cold is the locked corner of that name, run again with the blocks. Every row
-held at every crossing, and no block needed a change. The table below gives the
-figures in the corners' order above.
+held at every crossing. One bench failed to start: bias_block, the design-time
+block bench of both bias generators, could not find its operating point at
+fast_cold_passives_worst with the supply at 0 V; it now takes the 1 Tohm shunt and
+trtol of the power bench, and its rerun there (`signoff sim crossings/crossings.toml
+bias_block --corner fast_cold_passives_worst`, 2026-12-22) runs, with Ic(Q1) at
+5.15 mA. No row reads that bench. The table below gives the figures in the
+corners' order above.
 
 | figure | limit | slow_cold | fast_hot_low_supply | slow_cold_passives_best | slow_hot_passives_best | fast_cold_passives_worst | fast_hot_passives_worst |
 |---|---|---|---|---|---|---|---|
-| differential gain, band (dB) | >= 15 | 22.17 | 21.98 | 21.08 | 19.06 | 23.42 | 22.44 |
-| noise figure, band (dB) | <= 5.0 | 1.99 | 2.34 | 2.15 | 3.59 | 1.25 | 2.14 |
-| S11, band (dB) | <= -8 | -14.18 | -12.56 | -13.41 | -13.25 | -12.92 | -13.63 |
-| phase error, band (deg) | <= 5 | 1.31 | 1.15 | 0.82 | 0.47 | 1.44 | 1.60 |
-| amplitude imbalance, band (dB) | | 0.21 | 0.18 | 0.23 | 0.28 | 0.22 | 0.22 |
-| Vce at the operating point (V) | <= 1.5 | 1.15 | 1.05 | 1.14 | 1.09 | 1.16 | 1.09 |
-| Vce in the two-tone run (V) | <= 1.5 | 1.36 | 1.25 | 1.33 | 1.23 | 1.48 | 1.34 |
-| start-up (us) | <= 10 | 2.26 | 1.72 | 1.72 | 2.30 | 1.66 | 1.77 |
-| q1_current (mA) | 4.25 to 5.75 | 4.79 | 4.98 | 4.70 | 4.65 | 5.08 | 5.21 |
-| bias_loop_base_margin, inside the whole circuit (deg) | >= 45 | 69.8 | 72.6 | 70.8 | 89.7 | 47.5 | 69.1 |
-| bias_loop_cascode_margin, inside the whole circuit (deg) | >= 45 | 107.9 | 111.0 | 104.1 | 110.5 | 97.3 | 101.8 |
-| twotone_iip3, from -38 dBm tones (dBm) | >= -15 | -8.18 | -8.16 | -6.40 | -4.10 | -7.50 | -7.57 |
-| IM3 slope, checked product | 3 +- 0.2 | 2.83 | 3.09 | 2.84 | 3.10 | 3.10 | 3.09 |
-| supply power (mW) | | 21.1 | 21.4 | 20.4 | 19.2 | 26.6 | 26.0 |
-| tail current Ic(Q5) (mA) | | 4.96 | 4.86 | 4.65 | 4.12 | 6.13 | 5.71 |
+| differential gain, band (dB) | >= 15 | 22.21 | 22.08 | 21.16 | 19.14 | 23.49 | 22.47 |
+| noise figure, band (dB) | <= 5.0 | 1.98 | 2.33 | 2.14 | 3.58 | 1.25 | 2.14 |
+| S11, band (dB) | <= -8 | -14.15 | -12.59 | -13.37 | -13.19 | -12.98 | -13.50 |
+| phase error, band (deg) | <= 5 | 1.53 | 0.98 | 1.09 | 0.68 | 1.39 | 1.43 |
+| amplitude imbalance, band (dB) | | 0.24 | 0.13 | 0.27 | 0.23 | 0.20 | 0.18 |
+| Vce at the operating point (V) | <= 1.5 | 1.10 | 1.07 | 1.07 | 1.12 | 1.19 | 1.13 |
+| Vce in the two-tone run (V) | <= 1.5 | 1.31 | 1.28 | 1.26 | 1.26 | 1.497 | 1.36 |
+| start-up (us) | <= 10 | 1.22 | 1.17 | 1.14 | 1.36 | 1.22 | 1.23 |
+| q1_current (mA) | 4.25 to 5.75 | 4.80 | 4.97 | 4.74 | 4.67 | 5.18 | 5.09 |
+| bias_loop_base_margin, inside the whole circuit (deg) | >= 45 | 74.2 | 75.6 | 73.7 | 86.4 | 56.7 | 76.1 |
+| bias_loop_cascode_margin, inside the whole circuit (deg) | >= 45 | 104.9 | 113.1 | 104.0 | 110.1 | 99.8 | 104.2 |
+| twotone_iip3, from -41 dBm tones (dBm) | >= -15 | -8.86 | -6.43 | -7.20 | -2.37 | -6.34 | -5.75 |
+| IM3 slope, checked product | 3 +- 0.2 | 2.91 | 3.03 | 2.91 | 3.06 | 2.99 | 3.02 |
+| lv_rating_on (V) | <= 1.32 | 1.11 | 0.78 | 0.98 | 0.80 | 1.01 | 0.92 |
+| standby_current (uA) | <= 5 | 1.08 | 2.51 | 1.88 | 2.51 | 1.22 | 1.66 |
+| on_time (us) | <= 2 | 0.82 | 0.48 | 0.55 | 0.69 | 0.83 | 0.77 |
+| on_peak_q1_current (mA) | <= 7.5 | 5.17 | 5.61 | 5.08 | 4.67 | 5.28 | 5.85 |
+| off_time (us) | <= 0.5 | 0.029 | 0.021 | 0.024 | 0.026 | 0.021 | 0.023 |
+| standby_vce (V) | <= 1.5 | 1.32 | 1.27 | 1.34 | 1.35 | 1.44 | 1.42 |
+| lv_rating_standby (V) | <= 1.32 | 1.22 | 1.03 | 1.16 | 1.04 | 1.24 | 1.12 |
+| supply power (mW) | | 21.7 | 22.6 | 21.1 | 19.9 | 28.4 | 27.3 |
+| tail current Ic(Q5) (mA) | | 5.22 | 5.37 | 4.95 | 4.37 | 6.71 | 6.28 |
 | lna_block gain to Q3's base (dB) | | 15.8 | 14.2 | 14.7 | 12.3 | 18.0 | 15.7 |
 | lna_block noise figure (dB) | | 1.66 | 1.90 | 1.72 | 2.81 | 1.07 | 1.81 |
 | balun_block gain, static LO (dB) | | 6.2 | 6.5 | 5.9 | 6.1 | 4.8 | 5.7 |
 | balun_block phase error (deg) | | 1.48 | 0.87 | 0.89 | 0.51 | 1.32 | 1.15 |
 
-The narrowest margins are the bias_base loop's 47.5 degrees and the two-tone Vce of
-1.48 V, both at fast_cold_passives_worst, where the LNA block gives 18.0 dB and the
-tail runs at 6.13 mA. With low-resistance passives at slow_hot the tail runs at
-4.12 mA, 21% under the 5.19 mA of tt, the LNA block gives 12.3 dB, and the noise
-figure is 3.59 dB, the highest of the crossings. At fast_hot_low_supply both
-supplies are low, and the quad's Ron is 135 ohm against 109 ohm at the locked
-fast_hot. The block benches carry their own stand-in loads and are schematics.
+The narrowest margin is the two-tone Vce at fast_cold_passives_worst: Q2 peaks at
+1.497 V under -25 dBm tones, 3 mV under the rating, where the tail runs at 6.71 mA
+and the LNA block gives 18.0 dB. It was 1.48 V before the bias was rebuilt; at the
+locked fast_cold it is 1.456 V. Those tones lie 3 dB past the onset of IM3, where
+the LNA output already swings hardest; at the specification's own corners the
+margin is 44 mV or more. The bias_base loop keeps 56.7 degrees there. With
+low-resistance passives at slow_hot the tail runs at 4.37 mA, the LNA block gives
+12.3 dB, and the noise figure is 3.58 dB, the highest of the crossings. The block
+benches carry their own stand-in loads and are schematics.
