@@ -121,6 +121,7 @@ mode 2 power-down (en low).
 |---|---|---|---|---|---|---|
 | phase_error_3sigma, mean + 3 sigma of 30 samples (deg) | <= 5 at tt | 3.45 | | | | |
 | phase_error_3sigma_slow_hot, stretch (deg) | <= 5 | | | 3.25 | | |
+| iip3_typical, the model's intercept at tt, the planted model fault's row (dBm) | >= -18 at tt | -4.51 | | | | |
 | twotone_iip3, transistors' intercept from -41 dBm tones (dBm) | >= -15 | -4.84 | -8.86 | -1.85 | -6.44 | -6.26 |
 | stability_kick, late ringing over first response | <= 0.1 | 0.0150 | 0.0134 | 0.0127 | 0.0168 | 0.0163 |
 | q1_current (mA) | 4.25 to 5.75 | 4.95 | 4.80 | 4.76 | 5.14 | 5.05 |
@@ -190,8 +191,9 @@ reads 1.14 against -1.85 dBm, the corner where the two-tone product sits in a
 partial null (Enakora design failures, 7.4). The one-off two-tone record at tt, with
 -41 and -35 dBm tones over four whole beats, gives the transistors -5.14 dBm against
 the model's -4.51 dBm (records/twotone_record.md). The planted model
-fault draws the tail's sense resistor at a quarter of its width, and the model
-bench's iip3 row must fail on a copy with its patch.
+fault draws the tail's sense resistor at a quarter of its width; on a copy with its
+patch the model's intercept fell to -23.3 dBm at tt, and the fault must fail
+iip3_typical, the intercept row at tt alone (Enakora design failures, 9.9).
 
 The noise figure is an estimate from .noise with the quad held by a static LO,
 because ngspice has no periodic noise analysis. The two bias-loop margins are taken
@@ -266,14 +268,17 @@ The project needs these tools on the machine:
 ## 5. Open items
 
 signoff/pending lists what is not yet built or not judged by signoff, and CI prints
-it:
+it. Its three rows have keys of the project's own, which signoff does not match to
+its checks: nothing fails under the label or the antenna rules, and a signoff key
+there (first enakora:spec:* and bias_*:drc:antenna) turned a bench's error into an
+open item and drew signoff's note to remove the row.
 
 - capacitive_mixer: the specification's later work, the anti-series-varactor
   triple-balanced capacitive mixer (mode 3), is not built.
-- enakora:spec:*: signoff labels every row of signoff/enakora.toml "met on the
+- extraction_label: signoff labels every row of signoff/enakora.toml "met on the
   schematic", though the three drawn blocks run as their extractions; the rows
   core_extracted and bias_extracted stand in.
-- bias_*:drc:antenna: signoff runs no antenna rules on the bias blocks, which hold
+- bias_antenna: signoff runs no antenna rules on the bias blocks, which hold
   MOS gates; `make antenna` stands in.
 
 Every row of the specification and every project row is met at every corner. The

@@ -589,3 +589,16 @@ the -25 dBm gain 0.008 dB from 0.1 ps in 22 s, and the -11 dBm level is gone, si
 -16 dBm already lies past the 1 dB point at every corner (-17.6 to -19.8 dBm):
 the model bench at slow_hot took 332 s alone, and its 1 dB point moved 0.009 dB
 (`signoff sim signoff/enakora.toml model --corner slow_hot`, 2026-12-22).
+
+9.9 **The planted model fault was not counted, and took 15 minutes.** In the
+clean-clone CI run of 001c2e7 the fault tail_sense_width took the model's intercept
+to -23.3, -24.4, -20.1 and -22.1 dBm at tt, slow_cold, slow_hot and fast_hot,
+against -18 dBm, but at fast_cold the faulted circuit's cubic fit left 0.104 dB of
+residual, past the bench's 0.1 dB, so the bench failed there. The pending row
+enakora:spec:*, kept for signoff's "met on the schematic" label, turned that error
+into an open item, and signoff found no item that went from pass to fail. The
+fault also reran the model bench at every corner two at a time, 15 of the run's
+26 minutes. The label's row and the antenna row now have keys of the project's
+own (nothing fails under either, and signoff asked for both to go), and the fault
+fails the new row iip3_typical, the model's intercept at tt alone, with the same
+-18 dBm limit.

@@ -29,7 +29,7 @@ CI runs).
 | R9, cascode base headroom | power: Q1's base-collector voltage and Q2's Vce | Q1's base-collector is at most 0.12 V forward (slow_cold). Q2's Vce is 1.15, 1.10, 1.13, 1.19 and 1.12 V. |
 | S1, IIP3 from compression alone | tests/test_tones.py; tests/test_model_fit.py; the model bench's iip3 row | A third-order term turned 73 degrees reads 5.3 dB high from a magnitude-only fit; the complex fit finds it exactly, and a simulated model gives its k3 back within 0.1 % and 0.05 deg. The model's intercept is -4.51, -8.94, 1.14, -6.12 and -6.46 dBm; the cubic of the compression run alone gives -4.12, -8.97, 1.39, -6.06 and -6.37 dBm. |
 | S2, extracted rows judged on schematics | signoff/core.toml, signoff/bias_base.toml and signoff/bias_cascode.toml (kind analog); the layout keys in signoff/enakora.toml; the rows core_extracted and bias_extracted; the layout fault q4_emitter_strap | Each block passes alone: no DRC error and LVS matched. core_extracted and bias_extracted are 1 at every corner, and the fault is caught by LVS. signoff still labels every enakora row "met on the schematic" (signoff/pending, a 'tool:' row). |
-| T1, model agreement by construction | model_gain_agreement; the planted fault tail_sense_width | The model's switching-LO gain at 30 GHz, driving the real quad beside the extracted circuit in one transient at -40 dBm, differs from the circuit's by 0.047, 0.079, 0.079, 0.027 and 0.027 dB. The fault draws the tail's sense resistor at a quarter of its width, and the model's iip3 row must fail on a copy with its patch. |
+| T1, model agreement by construction | model_gain_agreement; the planted fault tail_sense_width | The model's switching-LO gain at 30 GHz, driving the real quad beside the extracted circuit in one transient at -40 dBm, differs from the circuit's by 0.047, 0.079, 0.079, 0.027 and 0.027 dB. The fault draws the tail's sense resistor at a quarter of its width; on a copy with its patch the model's intercept fell to -23.3 dBm at tt (CI run of 001c2e7, the fault's own run), and the fault must fail iip3_typical, the intercept row at tt (Enakora design failures, 9.9). |
 | T2, tail capacitance | tail_wire; phase_error_3sigma and its slow_hot twin | The tail carries 1.66 fF of extracted wiring against its 6 fF budget. Mean plus three sigma of the phase error is 3.45 deg at tt (worst sample 2.97 deg) and 3.25 deg at slow_hot. |
 | T3, loop margins on real loads | loops (bias_loop_base_margin, bias_loop_cascode_margin), with both bias blocks extracted | 76.9, 74.2, 84.4, 54.6 and 75.8 deg for bias_base; 103.6, 104.9, 107.8, 100.9 and 106.1 deg for bias_cascode. |
 | T4, probes and noise map on a flat extraction | tests/test_netlist.py, tests/test_devices.py; power, twotone, standby and noise on the extraction | The tests fail a missing or unlisted npn13G2, a noise generator that touches no marked net and a block with no noise. On the extraction every device is found and each block's share is above zero at every corner. |
