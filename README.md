@@ -76,7 +76,7 @@ sense and reference pair and its amplifier pair.
 ## 2. Results
 
 The tables below give each row of the specification at every corner, from the CI
-run of 2026-12-22 (`.ci/run` on a clean clone with an empty HOME, which calls
+run of a3820d1 on 2026-12-22 (`.ci/run` on a clean clone with an empty HOME, which calls
 `make test`, so `signoff run` on each of the four configurations in signoff/).
 Every figure is extracted: fe_core, bias_base_loop and bias_cascode_loop run as
 Magic's C-only extractions of their layouts, while the coils and the quad are
@@ -234,8 +234,11 @@ plot-env`), which CI does not use.
 
 `.ci/run` installs what the tests use (make and patch from Debian, pytest from PyPI)
 and then calls `make test`. It passes with an empty HOME: on a clean clone of
-commit d100e18 on 2026-12-21, before the bias blocks were drawn, it took 4 min 33 s;
-this release's run is recorded here once it ends.
+commit a3820d1 on 2026-12-22 it took 18 min 17 s (97 pytest cases; SIGNOFF PASS
+bias_base, bias_cascode, core and enakora; the whole circuit's benches 760 s and the
+three planted faults of enakora 299 s), while other simulations shared the
+machine's eight cores (up to three at a time). On the same clone `make function` took 23 s, the drawing of
+the three blocks included.
 
 The project needs these tools on the machine:
 

@@ -601,4 +601,5 @@ fault also reran the model bench at every corner two at a time, 15 of the run's
 26 minutes. The label's row and the antenna row now have keys of the project's
 own (nothing fails under either, and signoff asked for both to go), and the fault
 fails the new row iip3_typical, the model's intercept at tt alone, with the same
--18 dBm limit.
+-18 dBm limit. In the clean-clone CI run of a3820d1 the three faults of enakora
+were caught in 299 s, and the whole run took 18 min 17 s.

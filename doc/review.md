@@ -2,8 +2,8 @@
 
 The design review table (Enakora design review) holds each failing case and its
 fix. This page gives, for each, the test or run that covers it and what that run
-showed. Unless another run is named, every figure is from the CI run of 2026-12-22
-(`.ci/run` on a clean clone, which runs `signoff run` on signoff/core.toml,
+showed. Unless another run is named, every figure is from the CI run of a3820d1 on
+2026-12-22 (`.ci/run` on a clean clone, which runs `signoff run` on signoff/core.toml,
 signoff/bias_base.toml, signoff/bias_cascode.toml and signoff/enakora.toml), with
 fe_core, bias_base_loop and bias_cascode_loop extracted and the coils and quad as
 schematics. The corners are given in the order tt, slow_cold, slow_hot, fast_cold,
