@@ -1,24 +1,29 @@
 * ---------------------------------------------------------------------------
 * cm_noise.sp: mode 3 chain noise figure, an estimate from .noise
 * ---------------------------------------------------------------------------
-* ngspice has no periodic noise analysis, so the chain's figure is put together
-* from linear .noise runs and the conversion gains of one transient:
-* - A transient with the LO running gives the conversion to the IF (1 GHz grid)
-*   of a 30 GHz tone (signal, 1.0 GHz) and a 27.75 GHz tone (image, 1.25 GHz),
-*   both -40 dBm at rfin, and of small currents into the mixer's RF port at
-*   56.5 and 58.75 GHz (2 LO band) and 85.25 and 87.5 GHz (3 LO band).
-* - .noise with the LO held static gives the density at the mixer's RF port
-*   (xdut.outp to xdut.outn) at 30 and 28 GHz and at 57, 59, 86 and 88 GHz, and
-*   the density at the IF pair at 1 GHz, the mixer's own (its resistors and
-*   varactors, and what reaches the IF directly).
-* - The LO is held at three points of its cycle, the bias and 0.71 and 1.0 of
-*   the running LO's peak across the mixer's LO ends, by DC currents into those
-*   ends; the densities are averaged over the cycle by symmetry.
-* cm_noise_post.py adds these at the IF, each band's port density times its
-* conversion, and divides by the 290 K source's share in the signal band.
-* Left out: the varactors' noise as they swing, beyond the three held points,
-* and the LO source's own noise; the image tone sits 0.25 GHz off the image
-* of 1 GHz, and each harmonic probe is offset the same way.
+* ngspice has no periodic noise analysis, so the chain's figure is an estimate,
+* put together from linear .noise runs and the conversion of one transient:
+* - A transient with the LO running (+6 dBm a side, as cm_function) gives the
+*   conversion to the IF of a 30 GHz tone (signal, to 1.0 GHz) and a 27.75 GHz
+*   tone (image, to 1.25 GHz), -40 dBm each at rfin, and of small currents into
+*   the mixer's RF port at 56 and 60.25 GHz (2 LO bands, to 2.0 and 2.25 GHz)
+*   and 85.25 and 88.5 GHz (3 LO bands, to 1.75 and 1.5 GHz). The window, 1 to
+*   5 ns, holds whole periods of all.
+* - .noise with the LO held static gives the density at the RF port (xdut.outp
+*   to xdut.outn) at 30 and 28 GHz and at 57, 59, 86 and 88 GHz, the bands that
+*   reach a 1 GHz IF, and the density at the IF pair at 1 GHz: the mixer's own
+*   noise there, its resistors and varactors.
+* - The LO is held at three points of its cycle: at its bias, and at 0.71 and
+*   1.0 of the running LO's peak across the mixer's LO ends, set by DC currents
+*   through their bias resistors. Averaged over the cycle, by the mixer's
+*   symmetry in the LO's sign.
+* cm_noise_post.py puts every density at the IF (each band's port density times
+* its conversion) and divides by the 290 K source's share in the signal band:
+* the single-sideband figure, the image band's noise counted as added noise.
+* Left out: the varactors' noise as they swing between the held points, and any
+* noise of the LO source beyond its 50 ohm. The image and harmonic tones sit
+* 0.25 to 1.25 GHz off the IF of 1 GHz, so their conversions carry the IF
+* load's slope over that span.
 .include cm_fixture.sp
 
 * LO level as in cm_function; RF tones at -40 dBm available each
@@ -40,10 +45,10 @@ vlo_p lo_p 0 dc 0 sin(0 {lo_on*lo_emf} 29G 0 0 0)
 vlo_n lo_n 0 dc 0 sin(0 {lo_on*lo_emf} 29G 0 0 180)
 
 * LO harmonic-band probes: ideal currents across the mixer's RF port
-iprobe1 xdut.outn xdut.outp dc 0 sin(0 {probe} 56.5G)
-iprobe2 xdut.outn xdut.outp dc 0 sin(0 {probe} 58.75G)
+iprobe1 xdut.outn xdut.outp dc 0 sin(0 {probe} 56G)
+iprobe2 xdut.outn xdut.outp dc 0 sin(0 {probe} 60.25G)
 iprobe3 xdut.outn xdut.outp dc 0 sin(0 {probe} 85.25G)
-iprobe4 xdut.outn xdut.outp dc 0 sin(0 {probe} 87.5G)
+iprobe4 xdut.outn xdut.outp dc 0 sin(0 {probe} 88.5G)
 
 * held LO: DC currents through the LO ends' bias resistors, zero while running
 iheld_p xdut.xmix.vend xdut.xmix.lo1 dc 0
@@ -54,7 +59,8 @@ set filetype=binary
 
 * conversion gains, LO running: 1 ns to settle, then 4 ns of whole periods
 save v(source) v(mid) v(xdut.outp) v(xdut.outn) v(ifp) v(ifn) v(xdut.xmix.lo1) v(xdut.xmix.lo2) v(xdut.xmix.vend)
-option reltol=1e-5 vntol=1e-9 abstol=1e-14
+* At the deck's default tolerances the figure read within 0.002 dB of reltol
+* 1e-5, vntol 1e-9 and abstol 1e-14 at tt, for 10 % less time.
 tran 0.1p 5n 0 0.1p
 write cm_noise_tran.raw
 meas tran lo_high max v(xdut.xmix.lo1) from=1n to=5n

@@ -102,6 +102,17 @@ peak, where = worst((value, label) for value, label in settled if " of xdut.xmix
 show("lv_bias_max_v", peak)
 print(f"# lv_bias_max_v is {where}")
 
+# the mixer's source and drain junctions to the body, which the rating rule
+# leaves out, swing with the LO; printed beside the kit's BVDSS, 2.0 V minimum
+junctions = []
+for device in (item for item in thin if item.path.startswith("xdut.xmix.")):
+    for pair, (plus, minus) in {"db": (0, 3), "sb": (2, 3)}.items():
+        junctions.append((max(swing(device.nets[plus], device.nets[minus], signed=False)),
+                          f"|v{pair}| of {device.path}"))
+peak, where = worst(junctions)
+show("lv_mixer_body_max_v", peak)
+print(f"# lv_mixer_body_max_v is {where}")
+
 # npn13G2 collector-emitter voltage, LO running; the core's devices must be there
 for path in CORE.values():
     find(netlist, "npn13g2", f"xdut.{path}")

@@ -4,14 +4,18 @@ varactor candidates, anti-series stacks and cap_mixer block bench
 * ---------------------------------------------------------------------------
 * 1. C(V) at 1 GHz and Q at 30 GHz of each kit candidate, one gate or junction,
 *    over a bias index k = 0..20: sg13_hv_svaricap G1 to its well (well above
-*    gate, -2 to +2 V), sg13_lv_nmos gate to tied source and drain at 0.7 V
+*    gate, -2 to +2 V, the well at 2 V so that its junction to the substrate
+*    stays reverse biased), sg13_lv_nmos gate to tied source and drain at 0.7 V
 *    (Vgs -0.6 to +1.3 V), npn13G2 base to collector, emitter on the base
 *    (Vcb 0 to 1.5 V, the Vce rating). varactor_post.py fits C = K / (phi + V)^n.
+*    The transients hold the probes at mid-sweep (k = 10): an npn13G2 with every
+*    terminal at 0 V stalled the fast_hot transient's first point.
 * 2. Each candidate as an anti-series stack pair: two stacks fed in antiphase
 *    into one IF node, as cap_mixer's xs1 and xs2 are, each tap through its
 *    1 kohm resistor, with cap_mixer's IF load, LO coupling and end bias. The
 *    sg13_lv_nmos pair is cap_mixer's own cap_stack, cap_bias and cap_ifload;
-*    the other two hold the same resistor and load, with ideal bias.
+*    the other two hold the same resistor and load, with ideal bias. Sizes
+*    give each about 17 fF a varactor at its bias.
 *    An AC run at the bias point gives the tap's linear division at 30 GHz;
 *    transients give conversion gain and two-tone intercept.
 * 3. cap_mixer itself, from the same sources.
@@ -34,8 +38,8 @@ vsupply vcc 0 {vdd}
 * ---------------------------------------------------------------------------
 * 1. C(V) probes
 * ---------------------------------------------------------------------------
-vsvg   svg   0     dc 0 ac 1
-vsvw   svw   0     dc {-2+0.2*k}
+vsvg   svg   0     dc {4-0.2*k} ac 1
+vsvw   svw   0     dc 2
 xsv    svg   svw   svw   0 sg13_hv_svaricap w=3.74u l=0.3u Nx=4
 vmng   mng   0     dc {0.7-0.6+0.095*k} ac 1
 vmns   mns   0     dc 0.7
@@ -59,75 +63,95 @@ vlon   len   0     sin(0 {-elo} 29G)
 * ---------------------------------------------------------------------------
 * 2. stack pairs
 * ---------------------------------------------------------------------------
-* sg13_hv_svaricap: one device is a stack, its well the tap
+* A pair: two stacks into one IF node, RF from emp and emn through 50 ohm and
+* an ideal 10 pF block each, the LO from lep and len through 50 ohm and
+* cap_mixer's coupling, the ends held by cap_mixer's end resistors. Each pair
+* has a twin with its RF sources grounded: the pair's IF node less its twin's
+* leaves out what the LO alone makes there (the squares of the LO and their
+* settling, which cap_mixer cancels between its two IF nodes).
+
+* the chosen device, as drawn: cap_mixer's own stack, bias and IF load
+.subckt nmos_pair emp emn lep len if vcc gnd
+xbias  vcc   vg    ve    gnd cap_bias
+rsp    emp   sp    50
+rsn    emn   sn    50
+csp    sp    rfp   10p
+csn    sn    rfn   10p
+rlp    lep   lop   50
+rln    len   lon   50
+xclp   lop   lo1   cap_cmim w=20u l=20u
+xcln   lon   lo2   cap_cmim w=20u l=20u
+xbrp   rfp   ve    gnd rhigh w=0.5u l=4u b=0
+xbrn   rfn   ve    gnd rhigh w=0.5u l=4u b=0
+xblp   lo1   ve    gnd rhigh w=0.5u l=4u b=0
+xbln   lo2   ve    gnd rhigh w=0.5u l=4u b=0
+xsa    rfp   lo1   t1    if    gnd cap_stack
+xsb    rfn   lo2   t2    if    gnd cap_stack
+xl     if    vg    gnd cap_ifload
+.ends nmos_pair
+
+* sg13_hv_svaricap: one device is a stack, its well the tap; gates at 0.7 V,
+* the well 0.5 V above them, mid-depletion
 .subckt svaricap_stack a b tap out gnd
 xv     a     tap   b     gnd sg13_hv_svaricap w=3.74u l=0.3u Nx=4
 xrs    tap   out   gnd rppd w=1u l=3.6u b=0
 .ends svaricap_stack
 
-* npn13G2 base-collector: bases and emitters as the tap, collectors as the ends
+.subckt svaricap_pair emp emn lep len if vcc gnd
+vg     vg    gnd   dc 1.2
+ve     ve    gnd   dc 0.7
+rsp    emp   sp    50
+rsn    emn   sn    50
+csp    sp    rfp   10p
+csn    sn    rfn   10p
+rlp    lep   lop   50
+rln    len   lon   50
+xclp   lop   lo1   cap_cmim w=20u l=20u
+xcln   lon   lo2   cap_cmim w=20u l=20u
+xbrp   rfp   ve    gnd rhigh w=0.5u l=4u b=0
+xbrn   rfn   ve    gnd rhigh w=0.5u l=4u b=0
+xblp   lo1   ve    gnd rhigh w=0.5u l=4u b=0
+xbln   lo2   ve    gnd rhigh w=0.5u l=4u b=0
+xsa    rfp   lo1   t1    if    gnd svaricap_stack
+xsb    rfn   lo2   t2    if    gnd svaricap_stack
+xl     if    vg    gnd cap_ifload
+.ends svaricap_pair
+
+* npn13G2 base-collector: bases and emitters as the tap, collectors as the
+* ends at 1.15 V, the bases 0.6 V below, so that Vce = Vcb stays under 1.5 V
+* with the LO and the tones on each junction (0.75 V below read 1.56 V)
 .subckt bc_stack a b tap out gnd
 xqa    a     tap   tap   gnd npn13G2 Nx=10
 xqb    b     tap   tap   gnd npn13G2 Nx=10
 xrs    tap   out   gnd rppd w=1u l=3.6u b=0
 .ends bc_stack
 
-* the chosen device, as drawn: cap_mixer's own stack, bias and IF load
-xmbias vcc   mvg   mve   0 cap_bias
-rmsp   emp   msp   50
-rmsn   emn   msn   50
-cmsp   msp   mrfp  10p
-cmsn   msn   mrfn  10p
-rmlp   lep   mlop  50
-rmln   len   mlon  50
-xmclp  mlop  mlo1  cap_cmim w=20u l=20u
-xmcln  mlon  mlo2  cap_cmim w=20u l=20u
-xmbrp  mrfp  mve   0 rhigh w=0.5u l=4u b=0
-xmbrn  mrfn  mve   0 rhigh w=0.5u l=4u b=0
-xmblp  mlo1  mve   0 rhigh w=0.5u l=4u b=0
-xmbln  mlo2  mve   0 rhigh w=0.5u l=4u b=0
-xmsa   mrfp  mlo1  mt1   mif   0 cap_stack
-xmsb   mrfn  mlo2  mt2   mif   0 cap_stack
-xml    mif   mvg   0 cap_ifload
+.subckt bc_pair emp emn lep len if vcc gnd
+vg     vg    gnd   dc 0.55
+ve     ve    gnd   dc 1.15
+rsp    emp   sp    50
+rsn    emn   sn    50
+csp    sp    rfp   10p
+csn    sn    rfn   10p
+rlp    lep   lop   50
+rln    len   lon   50
+xclp   lop   lo1   cap_cmim w=20u l=20u
+xcln   lon   lo2   cap_cmim w=20u l=20u
+xbrp   rfp   ve    gnd rhigh w=0.5u l=4u b=0
+xbrn   rfn   ve    gnd rhigh w=0.5u l=4u b=0
+xblp   lo1   ve    gnd rhigh w=0.5u l=4u b=0
+xbln   lo2   ve    gnd rhigh w=0.5u l=4u b=0
+xsa    rfp   lo1   t1    if    gnd bc_stack
+xsb    rfn   lo2   t2    if    gnd bc_stack
+xl     if    vg    gnd cap_ifload
+.ends bc_pair
 
-* sg13_hv_svaricap pair: gates at 0.7 V, well 0.5 V above, mid-depletion
-vsvgb  svgb  0     dc 1.2
-vsveb  sveb  0     dc 0.7
-rssp   emp   ssp   50
-rssn   emn   ssn   50
-cssp   ssp   srfp  10p
-cssn   ssn   srfn  10p
-rslp   lep   slop  50
-rsln   len   slon  50
-xsclp  slop  slo1  cap_cmim w=20u l=20u
-xscln  slon  slo2  cap_cmim w=20u l=20u
-xsbrp  srfp  sveb  0 rhigh w=0.5u l=4u b=0
-xsbrn  srfn  sveb  0 rhigh w=0.5u l=4u b=0
-xsblp  slo1  sveb  0 rhigh w=0.5u l=4u b=0
-xsbln  slo2  sveb  0 rhigh w=0.5u l=4u b=0
-xssa   srfp  slo1  st1   sif   0 svaricap_stack
-xssb   srfn  slo2  st2   sif   0 svaricap_stack
-xsl    sif   svgb  0 cap_ifload
-
-* npn13G2 base-collector pair: collectors at 1.3 V, bases 0.75 V below, so
-* that Vce = Vcb stays under 1.5 V with the LO's 0.6 V on each junction
-vbcgb  bcgb  0     dc 0.55
-vbceb  bceb  0     dc 1.3
-rbsp   emp   bsp   50
-rbsn   emn   bsn   50
-cbsp   bsp   brfp  10p
-cbsn   bsn   brfn  10p
-rblp   lep   blop  50
-rbln   len   blon  50
-xbclp  blop  blo1  cap_cmim w=20u l=20u
-xbcln  blon  blo2  cap_cmim w=20u l=20u
-xbbrp  brfp  bceb  0 rhigh w=0.5u l=4u b=0
-xbbrn  brfn  bceb  0 rhigh w=0.5u l=4u b=0
-xbblp  blo1  bceb  0 rhigh w=0.5u l=4u b=0
-xbbln  blo2  bceb  0 rhigh w=0.5u l=4u b=0
-xbsa   brfp  blo1  bt1   bif   0 bc_stack
-xbsb   brfn  blo2  bt2   bif   0 bc_stack
-xbl    bif   bcgb  0 cap_ifload
+xnp    emp   emn   lep   len   nif   vcc   0 nmos_pair
+xnt    0     0     lep   len   ntif  vcc   0 nmos_pair
+xsp    emp   emn   lep   len   sif   vcc   0 svaricap_pair
+xst    0     0     lep   len   stif  vcc   0 svaricap_pair
+xbp    emp   emn   lep   len   bif   vcc   0 bc_pair
+xbt    0     0     lep   len   btif  vcc   0 bc_pair
 
 * ---------------------------------------------------------------------------
 * 3. the mixer
@@ -162,24 +186,28 @@ end
 unset appendwrite
 
 * 2. tap division at the bias point, RF differential, LO sources static
-alterparam k = 0
+alterparam k = 10
 reset
 ac lin 30 1e9 30e9
-wrdata varactor_div.dat v(mrfp) v(mlo1) v(mt1) v(srfp) v(slo1) v(st1) v(brfp) v(blo1) v(bt1)
+wrdata varactor_div.dat v(xnp.rfp) v(xnp.lo1) v(xnp.t1) v(xsp.rfp) v(xsp.lo1) v(xsp.t1) v(xbp.rfp) v(xbp.lo1) v(xbp.t1)
 
 * 2 and 3. two-tone transients at -13 and -8 dBm a tone
 option reltol=1e-6 vntol=1e-9 abstol=1e-14
+alterparam k = 10
 alterparam tone = -13
 reset
-save v(emp) v(emn) v(lep) v(len) v(mif) v(sif) v(bif) v(ifp) v(ifn)
-+ v(mrfp) v(mlo1) v(mt1) v(srfp) v(slo1) v(st1) v(brfp) v(blo1) v(bt1) v(brfn) v(blo2) v(bt2)
+save v(emp) v(emn) v(lep) v(len) v(ifp) v(ifn) v(nif) v(ntif) v(sif) v(stif) v(bif) v(btif)
++ v(xnp.rfp) v(xnp.lo1) v(xnp.t1) v(xsp.rfp) v(xsp.lo1) v(xsp.t1)
++ v(xbp.rfp) v(xbp.lo1) v(xbp.t1) v(xbp.rfn) v(xbp.lo2) v(xbp.t2)
 + v(rfp) v(rfn) v(lop) v(lon) v(xmix.lo1) v(xmix.lo2) v(xmix.t1) v(xmix.t2) v(xmix.t3) v(xmix.t4)
 tran 0.1p 8n 0 0.1p
 write varactor_low.raw
+alterparam k = 10
 alterparam tone = -8
 reset
-save v(emp) v(emn) v(lep) v(len) v(mif) v(sif) v(bif) v(ifp) v(ifn)
-+ v(mrfp) v(mlo1) v(mt1) v(srfp) v(slo1) v(st1) v(brfp) v(blo1) v(bt1) v(brfn) v(blo2) v(bt2)
+save v(emp) v(emn) v(lep) v(len) v(ifp) v(ifn) v(nif) v(ntif) v(sif) v(stif) v(bif) v(btif)
++ v(xnp.rfp) v(xnp.lo1) v(xnp.t1) v(xsp.rfp) v(xsp.lo1) v(xsp.t1)
++ v(xbp.rfp) v(xbp.lo1) v(xbp.t1) v(xbp.rfn) v(xbp.lo2) v(xbp.t2)
 + v(rfp) v(rfn) v(lop) v(lon) v(xmix.lo1) v(xmix.lo2) v(xmix.t1) v(xmix.t2) v(xmix.t3) v(xmix.t4)
 tran 0.1p 8n 0 0.1p
 write varactor_high.raw

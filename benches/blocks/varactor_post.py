@@ -33,6 +33,14 @@ IF1, IF2 = F1 - FLO, F2 - FLO
 PRODUCTS = {"lower": 2 * IF1 - IF2, "upper": 2 * IF2 - IF1}
 START, STOP = 3e-9, 8e-9
 POINTS = 21
+# Every phasor is taken on a 2 THz grid. phasor's default of 64 points a period
+# samples an IF tone's window at 64 GHz or less, and the mixer's products near
+# 30 and 60 GHz then alias onto the IF bins.
+SAMPLING = 2e12
+
+
+def tone(time, wave, freq):
+    return phasor(time, wave, freq, START, STOP, points_per_period=int(np.ceil(SAMPLING / freq)))
 
 # ---------------------------------------------------------------------------
 # 1. C(V) and Q, and the junction-law fits
@@ -46,10 +54,12 @@ BIAS = {
     "bc": lambda k: 0.075 * k,
 }
 REVERSE = {"svaricap": lambda v: v, "nmos": lambda v: -v, "bc": lambda v: v}
-# where each fit is made: the svaricap in depletion, short of its floor; the
-# base-collector junction over the whole sweep; the MOS gate over the swing that
-# cap_mixer gives it (Vgs 0.45 +- 0.6 V)
+# where each fit is made: the junctions from zero reverse bias up, over the
+# widest range where the law holds; the MOS gate over the swing that cap_mixer
+# gives it (Vgs 0.45 +- 0.6 V) and nowhere narrower, since its flat depleted
+# part would fit any law with n near zero
 FIT = {"svaricap": (0.0, 1.6), "nmos": (-0.15, 1.05), "bc": (0.0, 1.5)}
+SEARCH = {"svaricap": True, "nmos": False, "bc": True}
 HOLDS_PCT = 2.0
 
 
@@ -90,17 +100,34 @@ for name, column in (("svaricap", "ysv"), ("nmos", "ymn"), ("bc", "ybc")):
     show(f"{name}_tuning", cap.max() / cap.min())
     show(f"{name}_q30_min", quality.min())
     show(f"{name}_q30_max", quality.max())
+    # the widest range from the fit's low end over which the law holds within
+    # HOLDS_PCT; failing any of four points or more, the fit over the whole range
     low, high = FIT[name]
-    inside = (bias >= low - 1e-9) & (bias <= high + 1e-9)
-    k_fit, phi, n, rms, worst = fit_junction(REVERSE[name](bias[inside]), cap[inside])
+    chosen = None
+    for top in sorted(bias[(bias >= low + 0.3) & (bias <= high + 1e-9)]) if SEARCH[name] else [high]:
+        inside = (bias >= low - 1e-9) & (bias <= top + 1e-9)
+        if inside.sum() < 4:
+            continue
+        fit = fit_junction(REVERSE[name](bias[inside]), cap[inside])
+        if 100 * fit[4] < HOLDS_PCT:
+            chosen = (top, fit)
+    holds = chosen is not None
+    if not holds:
+        inside = (bias >= low - 1e-9) & (bias <= high + 1e-9)
+        chosen = (high, fit_junction(REVERSE[name](bias[inside]), cap[inside]))
+    top, (k_fit, phi, n, rms, worst) = chosen
     show(f"{name}_fit_k_ff", k_fit * 1e15)
     show(f"{name}_fit_phi_v", phi)
     show(f"{name}_fit_n", n)
     show(f"{name}_fit_rms_pct", 100 * rms)
     show(f"{name}_fit_max_pct", 100 * worst)
-    verdict = "holds" if 100 * worst < HOLDS_PCT else "does not hold"
-    print(f"# {name}: the junction law {verdict} over {low:g} to {high:g} V of its bias "
-          f"(greatest error {100 * worst:.2g} %, limit {HOLDS_PCT:g} %)")
+    show(f"{name}_fit_to_v", top)
+    if holds:
+        print(f"# {name}: the junction law holds from {low:g} to {top:.3g} V of its bias "
+              f"(greatest error {100 * worst:.2g} %, limit {HOLDS_PCT:g} %); beyond, or nowhere wider, it does not")
+    else:
+        print(f"# {name}: the junction law holds nowhere from {low:g} V; fitted from {low:g} to {high:g} V, "
+              f"greatest error {100 * worst:.2g} % (limit {HOLDS_PCT:g} %)")
 # the MOS gate's share that reaches source and drain; the rest goes to the
 # substrate, a load on the tap
 share = cv["ysd"][rows[1e9]].imag / cv["ymn"][rows[1e9]].imag
@@ -109,14 +136,14 @@ show("nmos_sd_share_min", share.min())
 # ---------------------------------------------------------------------------
 # 2. tap division at the bias point, 30 GHz, LO static
 # ---------------------------------------------------------------------------
-PAIRS = {"nmos": "m", "svaricap": "s", "bc": "b"}
-names = [f"v({p}{node})*" for p in PAIRS.values() for node in ("rfp", "lo1", "t1")]
+PAIRS = {"nmos": "n", "svaricap": "s", "bc": "b"}
+names = [f"v(x{p}p.{node})*" for p in PAIRS.values() for node in ("rfp", "lo1", "t1")]
 division = read_table(run / "varactor_div.dat", names)
 at = np.flatnonzero(np.isclose(division["x"], 30e9, rtol=1e-6))
 if len(at) != 1:
     raise MeasureError("division table: no single 30 GHz row")
 for name, p in PAIRS.items():
-    rf, lo, tap = (division[f"v({p}{node})"][at[0]] for node in ("rfp", "lo1", "t1"))
+    rf, lo, tap = (division[f"v(x{p}p.{node})"][at[0]] for node in ("rfp", "lo1", "t1"))
     ratio = (tap - lo) / (rf - lo)
     show(f"{name}_division", abs(ratio))
     show(f"{name}_division_deg", float(np.degrees(np.angle(ratio))))
@@ -128,54 +155,51 @@ for name, p in PAIRS.items():
 def levels(time, wave):
     """dBm (any one reference) of the IF tones and the two products in WAVE."""
     spots = {"if1": IF1, "if2": IF2, **PRODUCTS}
-    return {name: float(dbm(abs(phasor(time, wave, f, START, STOP)))) for name, f in spots.items()}
-
-
-def intercept(tone, level):
-    return min(iip3_dbm(tone, level["if1"], level["lower"]), iip3_dbm(tone, level["if2"], level["upper"]))
+    return {name: float(dbm(abs(tone(time, wave, f)))) for name, f in spots.items()}
 
 
 runs = []
 for label in ("low", "high"):
     vectors = read_raw(run / f"varactor_{label}.raw")
     time = vectors["time"]
-    emf = abs(phasor(time, vectors["v(emp)"] - vectors["v(emn)"], F1, START, STOP))
+    emf = abs(tone(time, vectors["v(emp)"] - vectors["v(emn)"], F1))
     runs.append((label, vectors, time, emf, float(available_dbm(emf, 100.0))))
 if not runs[1][4] > runs[0][4] + 1:
     raise MeasureError("the louder run is not 1 dB or more above the quiet one")
-for label, _, _, _, tone in runs:
-    show(f"tone_{label}_dbm", tone)
+for label, _, _, _, level_dbm in runs:
+    show(f"tone_{label}_dbm", level_dbm)
 
-# stack pairs: IF node single-ended over the half-EMF of one side
+# stack pairs: the IF node less its LO-only twin's, over the half-EMF of one side
 for name, p in PAIRS.items():
     found = []
-    for label, vectors, time, emf, tone in runs:
-        level = levels(time, vectors[f"v({p}if)"])
-        gain = abs(phasor(time, vectors[f"v({p}if)"], IF1, START, STOP)) / (emf / 4)
-        found.append((tone, level, gain))
-    tone, level, gain = found[1]
+    for label, vectors, time, emf, level_dbm in runs:
+        wave = vectors[f"v({p}if)"] - vectors[f"v({p}tif)"]
+        found.append((level_dbm, levels(time, wave), abs(tone(time, wave, IF1)) / (emf / 4)))
+    level_dbm, level, gain = found[1]
     show(f"{name}_stack_gain_db", 20 * np.log10(gain))
-    show(f"{name}_stack_iip3_dbm", intercept(tone, level))
-    setting = "lower" if iip3_dbm(tone, level["if1"], level["lower"]) <= iip3_dbm(tone, level["if2"], level["upper"]) else "upper"
+    mid = {"lower": iip3_dbm(level_dbm, level["if1"], level["lower"]),
+           "upper": iip3_dbm(level_dbm, level["if2"], level["upper"])}
+    setting = min(mid, key=mid.get)
+    show(f"{name}_stack_iip3_dbm", mid[setting])
     show(f"{name}_stack_im3_slope", im3_slope([t for t, _, _ in found], [lv[setting] for _, lv, _ in found]))
     _, vectors, time, _, _ = runs[1]
-    running = phasor(time, vectors[f"v({p}t1)"] - vectors[f"v({p}lo1)"], F1, START, STOP) / \
-        phasor(time, vectors[f"v({p}rfp)"] - vectors[f"v({p}lo1)"], F1, START, STOP)
+    running = tone(time, vectors[f"v(x{p}p.t1)"] - vectors[f"v(x{p}p.lo1)"], F1) / \
+        tone(time, vectors[f"v(x{p}p.rfp)"] - vectors[f"v(x{p}p.lo1)"], F1)
     show(f"{name}_division_lo_on", abs(running))
 
 # cap_mixer
 found = []
-for label, vectors, time, emf, tone in runs:
+for label, vectors, time, emf, level_dbm in runs:
     wave = vectors["v(ifp)"] - vectors["v(ifn)"]
-    found.append((tone, levels(time, wave)))
-tone, level = found[1]
+    found.append((level_dbm, levels(time, wave)))
+level_dbm, level = found[1]
 _, vectors, time, emf, _ = runs[1]
 wave = vectors["v(ifp)"] - vectors["v(ifn)"]
-if_amp = abs(phasor(time, wave, IF1, START, STOP))
-rf_pins = abs(phasor(time, vectors["v(rfp)"] - vectors["v(rfn)"], F1, START, STOP))
+if_amp = abs(tone(time, wave, IF1))
+rf_pins = abs(tone(time, vectors["v(rfp)"] - vectors["v(rfn)"], F1))
 show("mixer_gain_db", 20 * np.log10(if_amp / (emf / 2)))
 show("mixer_gain_pins_db", 20 * np.log10(if_amp / rf_pins))
-mid = {"lower": iip3_dbm(tone, level["if1"], level["lower"]), "upper": iip3_dbm(tone, level["if2"], level["upper"])}
+mid = {"lower": iip3_dbm(level_dbm, level["if1"], level["lower"]), "upper": iip3_dbm(level_dbm, level["if2"], level["upper"])}
 for product, value in mid.items():
     show(f"mixer_iip3_{product}_dbm", value)
 show("mixer_iip3_dbm", min(mid.values()))
@@ -188,9 +212,10 @@ show("mixer_im3_slope", slopes[setting])
 # matched, so the pins carry nearly the whole EMF, not half
 show("mixer_iip3_pins_dbm", min(mid.values()) + 20 * np.log10(rf_pins / (emf / 2)))
 # balance: LO at the RF pair and LO and RF at the IF pair, dBm in 100 ohm
-show("mixer_lo_at_rf_dbm", float(dbm(abs(phasor(time, vectors["v(rfp)"] - vectors["v(rfn)"], FLO, START, STOP)), 100.0)))
-show("mixer_lo_at_if_dbm", float(dbm(abs(phasor(time, wave, FLO, START, STOP)), 100.0)))
-show("mixer_rf_at_if_dbm", float(dbm(abs(phasor(time, wave, F1, START, STOP)), 100.0)))
+show("mixer_lo_at_rf_dbm", float(dbm(abs(tone(time, vectors["v(rfp)"] - vectors["v(rfn)"], FLO)), 100.0)))
+show("mixer_lo_at_if_dbm", float(dbm(abs(tone(time, wave, FLO)), 100.0)))
+show("mixer_rf_at_if_dbm", float(dbm(abs(tone(time, wave, F1)), 100.0)))
+show("mixer_sum_at_if_dbm", float(dbm(abs(tone(time, wave, F1 + FLO)), 100.0)))
 # LO power taken from both sources
 grid = np.linspace(START, STOP, 200001)
 taken = 0.0
@@ -220,9 +245,9 @@ if npn:
     raise MeasureError("cap_mixer holds npn13G2, whose Vce this bench does not read")
 print("# cap_mixer has no npn13G2: no Vce to read")
 # the base-collector pair's Vce (its emitters are on its bases)
-bc = [device for device in netlist.devices if device.kind == "npn13g2" and device.path.startswith(("xbsa.", "xbsb."))]
-if len(bc) != 2:
-    raise MeasureError(f"{len(bc)} npn13G2 in the base-collector pair, not 2")
+bc = [device for device in netlist.devices if device.kind == "npn13g2" and device.path.startswith("xbp.")]
+if len(bc) != 4:
+    raise MeasureError(f"{len(bc)} npn13G2 in the base-collector pair, not 4")
 show("bc_vce_max_v", max(float(np.max(voltage(v, d.nets[0]) - voltage(v, d.nets[2]))) for _, v, _, _, _ in runs for d in bc))
 
 require_cubic(slopes[setting])

@@ -277,7 +277,11 @@ there (first enakora:spec:* and bias_*:drc:antenna) turned a bench's error into 
 open item and drew signoff's note to remove the row.
 
 - capacitive_mixer: the specification's later work, the anti-series-varactor
-  triple-balanced capacitive mixer (mode 3), is not built.
+  triple-balanced capacitive mixer (mode 3), is not built. A first draft of its
+  cell (cells/cap_mixer.spice), of the IP in mode 3 (cells/enakora_cm.spice), of
+  the varactor bench (benches/blocks/varactor.sp) and of the chain's benches
+  (benches/cm_*) is in the repository; none is in signoff/enakora.toml or run by
+  CI, and no figure of them is claimed.
 - extraction_label: signoff labels every row of signoff/enakora.toml "met on the
   schematic", though the three drawn blocks run as their extractions; the rows
   core_extracted and bias_extracted stand in.
