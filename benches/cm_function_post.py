@@ -30,6 +30,7 @@ RF, LO, IF = 30e9, 29e9, 1e9
 START, STOP = 2e-9, 3e-9
 EARLIER = 1e-9
 DRIFT_MAX_DB = 0.05
+STEP = 0.25e-12
 
 run = Path(os.environ["SIGNOFF_DIR"])
 vectors = read_raw(run / "cm_function.raw")
@@ -37,9 +38,16 @@ netlist = read_deck(run / "run.sp")
 time = vectors["time"]
 
 
+def fine(wave, freq, start, stop):
+    """FREQ's phasor, resampled every 0.25 ps: the IF pair carries the LO's and
+    the sum product's residue up to 120 GHz, which phasor's default 64 points
+    a period of 1 GHz would fold onto the IF bins."""
+    return phasor(time, wave, freq, start, stop, int(np.ceil(1 / (freq * STEP))))
+
+
 def gain_db(start, stop):
     emf = phasor(time, vectors["v(source)"], RF, start, stop)
-    output = phasor(time, vectors["v(ifp)"] - vectors["v(ifn)"], IF, start, stop)
+    output = fine(vectors["v(ifp)"] - vectors["v(ifn)"], IF, start, stop)
     return float(20 * np.log10(abs(output) / (abs(emf) / 2)))
 
 

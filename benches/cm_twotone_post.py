@@ -16,7 +16,7 @@ import numpy as np
 from measure import MeasureError
 from measure.data import read_raw, show
 from measure.netlist import Netlist, read_deck
-from measure.tones import available_dbm, iip3_dbm, im3_slope, phasor, require_cubic, two_tone_levels
+from measure.tones import available_dbm, dbm, iip3_dbm, im3_slope, phasor, require_cubic
 from mos import thin_devices, worst_terminal
 from npn13g2 import by_block, devices, voltage
 
@@ -26,6 +26,14 @@ IF_LOW, IF_HIGH = RF_LOW - LO, RF_HIGH - LO
 START, STOP = 1e-9, 6e-9
 COPIES = {"low": "", "mid": "_sw"}
 INSTANCES = {"": "xdut", "_sw": "xsw"}
+# resampling step of every phasor: the IF pair carries the LO's and the sum
+# product's residue up to 120 GHz, which phasor's default 64 points a period of
+# 0.8 GHz would fold onto the IF bins
+STEP = 0.25e-12
+# a product must stand this far above the bins one step further out from the
+# tones (0.6 and 1.6 GHz at the IF, 29.6 and 30.6 GHz at the balun's pair),
+# whatever lies there: the start's skirts, or the numerics' floor
+FLOOR_MARGIN_DB = 10
 
 run = Path(os.environ["SIGNOFF_DIR"])
 vectors = read_raw(run / "cm_twotone.raw")
@@ -41,6 +49,16 @@ def node(copy, net):
     return vectors[name]
 
 
+def levels(wave, low, high):
+    """Levels in dBm (re 50 ohm) of the tones LOW and HIGH, their third-order
+    products and the bins beyond the products, over the window."""
+    spacing = high - low
+    freqs = {"f1": low, "f2": high, "lower": low - spacing, "upper": high + spacing,
+             "floor_lower": low - 2 * spacing, "floor_upper": high + 2 * spacing}
+    return {name: float(dbm(abs(phasor(time, wave, freq, START, STOP, int(np.ceil(1 / (freq * STEP)))))))
+            for name, freq in freqs.items()}
+
+
 def intercepts(tone, levels):
     """Each product's intercept: lower (2 f1 - f2) and upper (2 f2 - f1)."""
     return {"lower": iip3_dbm(tone, levels["f1"], levels["lower"]),
@@ -50,8 +68,8 @@ def intercepts(tone, levels):
 def reading(copy):
     """Available power per tone, and the levels at the IF pair and at the balun's pair."""
     tone = float(available_dbm(phasor(time, node(copy, "source"), RF_LOW, START, STOP)))
-    chain = two_tone_levels(time, node(copy, "ifp") - node(copy, "ifn"), IF_LOW, IF_HIGH, START, STOP)
-    front = two_tone_levels(time, node(copy, "outp") - node(copy, "outn"), RF_LOW, RF_HIGH, START, STOP)
+    chain = levels(node(copy, "ifp") - node(copy, "ifn"), IF_LOW, IF_HIGH)
+    front = levels(node(copy, "outp") - node(copy, "outn"), RF_LOW, RF_HIGH)
     return tone, chain, front
 
 
@@ -84,6 +102,15 @@ show("fe_im3_slope", fe_slopes[min(fe, key=fe.get)])
 setting = min(mid, key=mid.get)
 show("im3_slope", slopes[setting])
 
+# each product against the floor beyond it, in the quieter copy, where it is
+# lowest; printed for both products, judged on the one that sets the intercept
+margins = {}
+for where, index in (("if", 1), ("fe", 2)):
+    quiet = runs["low"][index]
+    for product in ("lower", "upper"):
+        margins[(where, product)] = quiet[product] - quiet[f"floor_{product}"]
+        show(f"{where}_floor_margin_{product}_db", margins[(where, product)])
+
 # ratings over the whole run, the LO running from t = 0, both copies: every
 # npn13G2 of the front end and of the mixer, every sg13_lv device of the IP
 everything = np.ones_like(time, dtype=bool)
@@ -109,5 +136,9 @@ peak, device, pair = worst_terminal(vectors, lv, everything)
 show("lv_max_v", peak)
 print(f"# lv_max_v is |v{pair}| of {device}")
 
-# last, so that every figure above is printed: the slope check fails the run
+# last, so that every figure above is printed: the slope and the floor fail the run
+for where, product in (("if", setting), ("fe", min(fe, key=fe.get))):
+    if margins[(where, product)] < FLOOR_MARGIN_DB:
+        raise MeasureError(f"the {where} {product} product stands {margins[(where, product)]:.1f} dB above the "
+                           f"floor beyond it, under {FLOOR_MARGIN_DB} dB: it is not resolved")
 require_cubic(slopes[setting])
