@@ -7,9 +7,10 @@ varactor candidates, anti-series stacks and cap_mixer block bench
 *    gate, -2 to +2 V, the well at 2 V so that its junction to the substrate
 *    stays reverse biased), sg13_lv_nmos gate to tied source and drain at 0.7 V
 *    (Vgs -0.6 to +1.3 V), npn13G2 base to collector, emitter on the base
-*    (Vcb 0 to 1.5 V, the Vce rating). varactor_post.py fits C = K / (phi + V)^n.
-*    The transients hold the probes at mid-sweep (k = 10): an npn13G2 with every
-*    terminal at 0 V stalled the fast_hot transient's first point.
+*    (Vcb 0 to 1.5 V, the Vce rating; the base at 0.55 V, as in its stack pair:
+*    with every terminal at 0 V its operating point failed at fast_hot).
+*    varactor_post.py fits C = K / (phi + V)^n. The AC division and the
+*    transients hold the probes at mid-sweep (k = 10).
 * 2. Each candidate as an anti-series stack pair: two stacks fed in antiphase
 *    into one IF node, as cap_mixer's xs1 and xs2 are, each tap through its
 *    1 kohm resistor, with cap_mixer's IF load, LO coupling and end bias. The
@@ -44,8 +45,8 @@ xsv    svg   svw   svw   0 sg13_hv_svaricap w=3.74u l=0.3u Nx=4
 vmng   mng   0     dc {0.7-0.6+0.095*k} ac 1
 vmns   mns   0     dc 0.7
 xmn    mns   mng   mns   0 sg13_lv_nmos w=7u l=0.3u ng=4
-vbcb   bcb   0     dc 0 ac 1
-vbcc   bcc   0     dc {0.075*k}
+vbcb   bcb   0     dc 0.55 ac 1
+vbcc   bcc   0     dc {0.55+0.075*k}
 xbc    bcc   bcb   bcb   0 npn13G2 Nx=10
 
 * ---------------------------------------------------------------------------

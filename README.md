@@ -277,11 +277,16 @@ there (first enakora:spec:* and bias_*:drc:antenna) turned a bench's error into 
 open item and drew signoff's note to remove the row.
 
 - capacitive_mixer: the specification's later work, the anti-series-varactor
-  triple-balanced capacitive mixer (mode 3), is not built. A first draft of its
+  triple-balanced capacitive mixer (mode 3), is not signed off. A first cut of its
   cell (cells/cap_mixer.spice), of the IP in mode 3 (cells/enakora_cm.spice), of
   the varactor bench (benches/blocks/varactor.sp) and of the chain's benches
   (benches/cm_*) is in the repository; none is in signoff/enakora.toml or run by
-  CI, and no figure of them is claimed.
+  CI. Run at tt alone (signoff sim, 2026-12-22, cap_mixer as its schematic; design
+  failures, section 10): conversion gain 9.2 dB, LO leakage at rfin -146 dBm,
+  24.2 mW, greatest Vce 1.17 V and sg13_lv 0.99 V meet their budgets; the noise
+  figure estimate, 14.1 dB, misses 6 dB; the mixer's own intercept, +15.9 dBm,
+  misses the +24 dBm aim; the two-tone run does not resolve its products, so the
+  chain's intercept has no figure. No other corner was run.
 - extraction_label: signoff labels every row of signoff/enakora.toml "met on the
   schematic", though the three drawn blocks run as their extractions; the rows
   core_extracted and bias_extracted stand in.

@@ -603,3 +603,56 @@ own (nothing fails under either, and signoff asked for both to go), and the faul
 fails the new row iip3_typical, the model's intercept at tt alone, with the same
 -18 dBm limit. In the clean-clone CI run of a3820d1 the three faults of enakora
 were caught in 299 s, and the whole run took 18 min 17 s.
+
+
+## 10. Capacitive mixer (mode 3), first cut
+
+Figures in this section are from `signoff sim signoff/enakora.toml BENCH --corner tt
+-j 1` on 2026-12-22, with the five mode-3 benches listed in a working copy of
+signoff/enakora.toml (they are not listed in the committed one, and CI does not run
+them): cap_mixer as its schematic, fe_core and both bias blocks as their
+extractions. No other corner was run.
+
+10.1 **The chain's noise figure is 14.1 dB at tt, against the 6 dB budget.**
+cm_noise's estimate (its deck says how it is formed) splits the noise factor of
+25.6 into the front end's own 1.61, the image band's 2.09 (nothing ahead of the
+mixer rejects 28 GHz) and the mixer's IF-side noise 21.9: the 5 kohm IF loads and
+the tap resistors, seen through a mixer conversion of -16.7 dB from the balun's
+pair to the IF. The double-sideband figure is 10.5 dB. Cause: the lv-gate
+varactor's conversion loss and the low IF load. Not fixed yet. By the
+estimate's own terms, the front end and the image band alone give a factor of 3.7
+(5.7 dB), so 6 dB needs the mixer's IF noise under a factor of about 0.3, 19 dB
+less than today; a larger IF load lowers the resistors' noise at 1 GHz roughly as
+1/R where it is above the node's 1.1 kohm reactance, but lengthens the IF's
+settling (5 kohm and 140 fF: 0.7 ns). No attempt at this row has been recorded
+yet; it stays open under capacitive_mixer.
+
+10.2 **The mixer's own intercept is +15.9 dBm, against the +24 dBm aim (U4).**
+The varactor bench gives, for cap_mixer at its RF pair (100 ohm differential), an
+intercept of +15.9 dBm (upper product; +16.7 dBm lower), slopes 3.05 and 3.37, a
+conversion of -11.3 dB, and a tap division of 0.456 at 30 GHz where 0.5 is
+unloaded. The lv gate has no junction law (the fit's greatest error is 34 %): its
+capacitance switches at the threshold, so the anti-series stack does not cancel
+the third-order term as the reference design's junctions do. The bench's
+single stacks give +16.2 dBm (lv gate, Q 32 to 102, tuning 3.2), +17.3 dBm
+(svaricap, tap division 0.31, conversion 12 dB worse, Q 2.7 to 5.8) and +18.9 dBm
+(base-collector junction, tuning 1.11, conversion 24 dB worse). Not fixed yet;
+open under capacitive_mixer.
+
+10.3 **The chain's two-tone run does not resolve its products.** cm_twotone at tt
+(two copies, -44 and -41 dBm tones, 6 ns at 0.1 ps) took 1590 s and its post
+stopped: the lower IM3 product at the IF stands 1.6 dB under the floor beside it,
+and the slopes read 1.14 and 0.84, not 3. Its intercept reading (-19.6 dBm) is
+therefore not a figure. The front end's own products in the same run were not
+resolved on the lower side either (floor margin -2.1 dB), while mode 1's twotone
+resolves them: the floor is the mixer's, most likely the varactors' switching
+through the window and the LO's residue at the IF, not the tones. Cause not
+confirmed. The run is also too long for CI at five corners. Not fixed yet.
+
+10.4 **Measured and met at tt on this cut.** cm_function: conversion gain 9.21 dB
+(drift 0.014 dB between windows), LO leakage at rfin -146 dBm, greatest npn13G2
+Vce 1.17 V (Q2), greatest sg13_lv terminal voltage 0.96 V. cm_power: 24.20 mW,
+sg13_lv 0.99 V (the varactors' source and drain reach 1.90 V against the substrate,
+a junction and not a rated terminal pair), Vce 1.16 V. Power was chosen by
+splitting the one balun pair between the four stacks: a second pair at today's
+tail would reach about 34.6 mW against 27 mW.
