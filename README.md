@@ -281,9 +281,10 @@ open item and drew signoff's note to remove the row.
   cell (cells/cap_mixer.spice), of the IP in mode 3 (cells/enakora_cm.spice), of
   the varactor bench (benches/blocks/varactor.sp) and of the chain's benches
   (benches/cm_*) is in the repository; none is in signoff/enakora.toml or run by
-  CI. Run at tt alone (signoff sim, 2026-12-22, cap_mixer as its schematic; design
-  failures, section 10): conversion gain 9.2 dB, LO leakage at rfin -146 dBm,
-  24.2 mW, greatest Vce 1.17 V and sg13_lv 0.99 V meet their budgets; the noise
+  CI. Run at tt alone (signoff sim, 2026-12-22, cap_mixer as its schematic, fe_core
+  and both bias blocks extracted; design failures, section 10): conversion gain
+  9.2 dB, LO leakage at rfin -146 dBm, 24.2 mW, and at most Vce 1.19 V and sg13_lv
+  1.02 V in the benches that print them, meet their budgets; the noise
   figure estimate, 14.1 dB, misses 6 dB; the mixer's own intercept, +15.9 dBm,
   misses the +24 dBm aim; the two-tone run does not resolve its products, so the
   chain's intercept has no figure. No other corner was run.

@@ -628,12 +628,14 @@ settling (5 kohm and 140 fF: 0.7 ns). No attempt at this row has been recorded
 yet; it stays open under capacitive_mixer.
 
 10.2 **The mixer's own intercept is +15.9 dBm, against the +24 dBm aim (U4).**
-The varactor bench gives, for cap_mixer at its RF pair (100 ohm differential), an
-intercept of +15.9 dBm (upper product; +16.7 dBm lower), slopes 3.05 and 3.37, a
-conversion of -11.3 dB, and a tap division of 0.456 at 30 GHz where 0.5 is
+The varactor bench gives, for cap_mixer driven from a 100 ohm differential source,
+an intercept of +15.9 dBm in the available power (upper product; +16.7 dBm lower;
++21.4 dBm when referred to the RF pair's own voltage in 100 ohm), slopes 3.05 and
+3.37, a conversion of -11.3 dB, and a tap division of 0.456 at 30 GHz where 0.5 is
 unloaded. The lv gate has no junction law (the fit's greatest error is 34 %): its
-capacitance switches at the threshold, so the anti-series stack does not cancel
-the third-order term as the reference design's junctions do. The bench's
+capacitance switches at the threshold. That this keeps the stack from cancelling
+its third-order term is a likely cause, not tested: the two candidates that do
+follow a junction law give only 1 to 3 dB more as single stacks. The bench's
 single stacks give +16.2 dBm (lv gate, Q 32 to 102, tuning 3.2), +17.3 dBm
 (svaricap, tap division 0.31, conversion 12 dB worse, Q 2.7 to 5.8) and +18.9 dBm
 (base-collector junction, tuning 1.11, conversion 24 dB worse). Not fixed yet;
@@ -645,14 +647,18 @@ stopped: the lower IM3 product at the IF stands 1.6 dB under the floor beside it
 and the slopes read 1.14 and 0.84, not 3. Its intercept reading (-19.6 dBm) is
 therefore not a figure. The front end's own products in the same run were not
 resolved on the lower side either (floor margin -2.1 dB), while mode 1's twotone
-resolves them: the floor is the mixer's, most likely the varactors' switching
-through the window and the LO's residue at the IF, not the tones. Cause not
-confirmed. The run is also too long for CI at five corners. Not fixed yet.
+resolves them. A floor that comes from the mixer is the likely reading (the
+varactors' switching through the window, the LO's residue at the IF), not
+confirmed by a run. The run is also too long for CI at five corners. Not fixed yet.
 
 10.4 **Measured and met at tt on this cut.** cm_function: conversion gain 9.21 dB
 (drift 0.014 dB between windows), LO leakage at rfin -146 dBm, greatest npn13G2
 Vce 1.17 V (Q2), greatest sg13_lv terminal voltage 0.96 V. cm_power: 24.20 mW,
 sg13_lv 0.99 V (the varactors' source and drain reach 1.90 V against the substrate,
-a junction and not a rated terminal pair), Vce 1.16 V. Power was chosen by
+a junction and not a rated terminal pair), Vce 1.16 V. cm_twotone's run, whose
+products were not resolved, read Vce 1.19 V (Q2) and sg13_lv 1.00 V; the varactor
+bench reads 1.02 V on cap_mixer's varactors alone and 1.41 V Vce on its
+base-collector probe. cm_noise prints no device voltages: it holds the LO static
+at up to the running LO's peak, within what cm_function sees. Power was chosen by
 splitting the one balun pair between the four stacks: a second pair at today's
 tail would reach about 34.6 mW against 27 mW.
