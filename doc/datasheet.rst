@@ -69,7 +69,7 @@ the next table.
    outp, RF output, "balun output to the quad's input, AC-coupled inside by a 600 fF cap_cmim; its DC is the load's"
    outn, RF output, "the other balun output, in antiphase to outp"
    iref, bias input, "reference current, 100 uA sourced into the pin; held near 0 V while en is low"
-   en, logic input, "1.2 V CMOS, high = on (mode 1), low = off (mode 2); the benches drive it from vlo through 1 kohm"
+   en, logic input, "1.2 V CMOS, high = on (mode 1), low = off (mode 2), driven with logic edges (section 11.3); the benches drive it from vlo through 1 kohm"
    vcc, supply, "1.9 to 2.1 V; the coils Lc, LLp and LLn return their RF current to it"
    gnd, ground, "ground of the core (through an estimated 15 pH) and of the bias blocks"
 
@@ -177,8 +177,8 @@ the supply with the one below it and none sees more than its rating. Each loop's
 compensation node has a stated off state: bias_base's amplifier output is tied to
 its rail, and bias_cascode's g2 hangs on its rail through its load and Cc. On en's
 rising edge the headers open over about 0.3 us behind the reference current, Q1
-conducts before vcas leaves the hold, and the tail follows the chain. Nothing is
-added to the RF path.
+conducts before vcas leaves the hold, and the tail follows the chain; this order
+holds with the standby bench's 50 ps edges on en. Nothing is added to the RF path.
 
 The standby bench (benches/standby.sp) powers the IP up with en high, drives en
 low at 15 us and high again at 25 us, from vlo through 1 kohm with 50 ps edges,
@@ -195,11 +195,11 @@ with the reference current flowing throughout, and reads from the transient:
 
 Section 5's table gives these at the five corners (extracted, the run named
 there). The supply current with en low is 1.08 to 2.78 uA, the on time 0.49 to
-0.82 us, the off time 0.017 to 0.032 us; through both edges no npn13G2 exceeds
-1.41 V (fast_hot) and no sg13_lv device 1.22 V (slow_cold). The reference current
-keeps flowing into iref while en is low and is sunk to ground there, with the pin
-at 0.16 V or less; an array that must save those 100 uA gates its reference source
-as well.
+0.82 us, the off time 0.017 to 0.032 us; through both edges, driven with the
+bench's 50 ps edges (section 11.3), no npn13G2 exceeds 1.41 V (fast_hot) and no
+sg13_lv device 1.22 V (slow_cold). The reference current keeps flowing into iref
+while en is low and is sunk to ground there, with the pin at 0.16 V or less; an
+array that must save those 100 uA gates its reference source as well.
 
 7. Bias over mismatch
 =====================
@@ -481,10 +481,13 @@ resistance and were not simulated.
 
 en is a 1.2 V CMOS input, high = on; it drives the gates of one hv NMOS in each
 bias generator and draws no DC current. The benches drive it from vlo through
-1 kohm, with 50 ps edges in the standby bench. Allow 1 us from en's rising edge
-before the channel receives (section 6 gives 0.82 us at most), and 0.05 us from its
-falling edge before the array counts the channel off. An en left open is not
-characterised: tie it.
+1 kohm, with 50 ps edges in the standby bench. Drive en from a logic gate with fast
+edges, never from a slow ramp or an RC-filtered line, and never hold it between its
+levels: bias_cascode switches on at a lower en than bias_base, so on a slow ramp
+the cascode chain comes up while Q1 is still off, and Q1's Vce was seen past 1.5 V
+at fast_hot. Allow 1 us from en's rising edge before the channel receives (section
+6 gives 0.82 us at most), and 0.05 us from its falling edge before the array counts
+the channel off. An en left open is not characterised: tie it.
 
 11.4 Supply decoupling
 ----------------------

@@ -7,9 +7,10 @@ holds each fault that was shown with a failing case, with its severity, the fix,
 the test or run that covers it. R1 to R9 come from the first reading; S1 and S2 from
 a second one, taken along with the first circuit; T1 to T5 from a third, before the
 core was drawn and the model built; U1 to U5 from a fourth, before the power-down
-mode and the drawn bias blocks. Every row but U4 is closed by the test or run named
-in its last column; U4 belongs to the capacitive mixer, which is not built yet and
-stands in signoff/pending.
+mode and the drawn bias blocks; V1 after the power-down mode was built. Every row
+but U4 and V1 is closed by the test or run named in its last column; U4 belongs to
+the capacitive mixer, which is not built yet and stands in signoff/pending, and V1
+is a condition of use that the datasheet states, with no test.
 
 .. list-table::
    :header-rows: 1
@@ -214,3 +215,9 @@ stands in signoff/pending.
        at nodes that reach vcc are sg13_hv.
      - lv_rating_on (power bench) and lv_rating_standby (standby bench), every
        corner
+   * - V1
+     - On a slow en ramp bias_cascode switches on before bias_base; Q1, still
+       off, saw Vce past 1.5 V at fast_hot.
+     - Medium
+     - The datasheet requires logic edges on en.
+     - None: the standby bench drives 50 ps edges only

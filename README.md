@@ -32,10 +32,10 @@ rfin -[Cin]-[Lb]-+  Q2 (cascode)    Q3 --+       +--- Q4
          from an NMOS loop; cap_cmim decoupling
 ```
 
-en is a 1.2 V CMOS input, high = on. With en low (mode 2) both bias generators
-switch off behind their headers, draw under 3 uA, hold vcas and vbb at 0.72 vcc
-from 2 uA and every other bias node at ground, and keep every device within its
-rating; the RF path has nothing added.
+en is a 1.2 V CMOS input, high = on, driven with logic edges (datasheet, section
+11.3). With en low (mode 2) both bias generators switch off behind their headers,
+draw under 3 uA, hold vcas and vbb at 0.72 vcc from 2 uA and every other bias node
+at ground, and keep every device within its rating; the RF path has nothing added.
 
 The cells are hand-written SPICE in cells/, one block a file. fe_core and the two
 bias generators are drawn in Magic, each by one script in layout/ from the kit's
