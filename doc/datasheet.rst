@@ -485,9 +485,10 @@ bias generator and draws no DC current. The benches drive it from vlo through
 edges, never from a slow ramp or an RC-filtered line, and never hold it between its
 levels: bias_cascode switches on at a lower en than bias_base, so on a slow ramp
 the cascode chain comes up while Q1 is still off, and Q1's Vce was seen past 1.5 V
-at fast_hot. Allow 1 us from en's rising edge before the channel receives (section
-6 gives 0.82 us at most), and 0.05 us from its falling edge before the array counts
-the channel off. An en left open is not characterised: tie it.
+at fast_hot in ramp runs that are not among the project's benches. Allow 1 us from
+en's rising edge before the channel receives (section 6 gives 0.82 us at most), and
+0.05 us from its falling edge before the array counts the channel off. An en left
+open is not characterised: tie it.
 
 11.4 Supply decoupling
 ----------------------

@@ -217,7 +217,7 @@ is a condition of use that the datasheet states, with no test.
        corner
    * - V1
      - On a slow en ramp bias_cascode switches on before bias_base; Q1, still
-       off, saw Vce past 1.5 V at fast_hot.
+       off, saw Vce past 1.5 V at fast_hot (a ramp run, not a bench).
      - Medium
      - The datasheet requires logic edges on en.
      - None: the standby bench drives 50 ps edges only
